@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_sym_def="** prims_nmirror_1_4 is defined by its generated subcircuit"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 -20 100 -20 {}
+L 4 0 40 0 60 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=IN dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=OUT1 dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {@symname} -70 -5 0 0 0.2 0.2 {}
+T {@name} 80 -60 0 1 0.2 0.2 {}
+T {1:4} -10 10 0 0 0.2 0.2 {}
+T {IN} -75 -27.5 0 0 0.2 0.2 {}
+T {OUT1} 75 -27.5 0 1 0.2 0.2 {}
+T {VSS} 5 22.5 0 0 0.2 0.2 {}
