@@ -94,11 +94,14 @@ not exist at this step of the work.
        reference unit sigma of at most 2.6 %. The sizing script takes its p constant from a
        comparison with the model card. Devices longer than L = 20 um are series stacks.
      - 5.6
-     - In part by the sizing script (tools/sizing.tcl), which computes unit W and L from a
-       fixed-seed Monte Carlo run of unit pairs and reconciles the p constant with the model
-       card, and by tests/mirror_mc.test, which compares the script's predicted ratio sigma of
-       the generated 1:4 mirror with a Monte Carlo run of that mirror. Not built yet: the
-       Monte Carlo run of the slice against the script's prediction, inl_mc, and make mc200.
+     - In part. The sizing script (tools/sizing.tcl) counts both terms and chose an n input
+       copy of 8.5 um x 20 um and a p reference unit of 2.5 um x 19.5 um, for a predicted INL
+       sigma of 0.118 LSB at k = 6 (make, 2026-12-22). It sizes p with the card's constant,
+       which the Monte Carlo reproduces within 1.2 %. tests/mirror_mc.test compares the
+       predicted ratio sigma of the generated 1:4 mirror (1.224 %) with a Monte Carlo run of
+       that mirror (1.193 %, make test, 2026-12-22). The chosen units need no series stack.
+       Not built yet: the Monte Carlo run of the slice against the prediction, inl_mc and
+       make mc200.
    * - DR7
      - The step budget took a 1.0 V swing on the comparison node and a gate line of 3 pF to
        9 pF. At 1.5 V the node swings 1.2 V (24 us), and the re-sized gate line of 6 pF to
@@ -127,9 +130,10 @@ not exist at this step of the work.
        prims 2, margin 5). One DC run prints all DC figures, and thresholds are found by a
        coarse sweep and bisection.
      - 9
-     - The CI run times recorded in the README, with the prims run counted against its
-       2 minutes. Not built yet: the flash3, frontend and bias runs, and the DC run with coarse
-       sweep and bisection.
+     - In part. The README records the run times on this machine: make 14 s, make test 34 s,
+       of which the prims sign-off took 10 s against its 2 minutes (8 cores, 2026-12-22). Not
+       built yet: the flash3, frontend and bias runs, and the DC run with coarse sweep and
+       bisection.
 
 2 Checks Without a Fault
 ------------------------
@@ -144,4 +148,56 @@ margin is small, and the flash3 area row (not built yet) will show the drawn fig
 3 Cases from the Second Review
 ------------------------------
 
-Cases from the second review are entered here as they are taken up.
+A second reading of the plan raised five cases, none of them simulated. Each was checked here by
+reasoning against the plan, because the parts they concern (the flash3 input stage, comparator
+and encoder) are not built yet. All five hold for the plan. Each rule below is binding on the
+part when it is built, and the rows named are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - State
+   * - 1
+     - The quiescent current of the common-gate input device is removed by a matching sink. A
+       mismatch between the two (about 5 nA at two sigma for a small pair at 60 nA) shifts all
+       seven thresholds alike. inl, inl_mc and gain all cancel a common shift, so a converter
+       that reads 3.5 IREF as code 2 passes every row.
+     - flash3 and frontend carry a binding offset row, 6 T1 / (T7 - T1) - 1 within 0.25 LSB at
+       every corner and over the 40 mismatch samples, with a share in the mismatch budget.
+     - Not built yet. Row flash3:spec:loop_offset is pending. The frontend has no project
+       row name on the locked list, so its row is added with the frontend.
+   * - 2
+     - A Schmitt trigger placed after the starved inverter gives its voltage window divided by
+       the inverter's gain and multiplied by the node conductance as current hysteresis. That is
+       about 0.0015 LSB at k = 1 and 0.01 LSB at k = 7, 5 to 30 times short of 0.05 LSB.
+     - The comparator sets its hysteresis in current: the decision switches a mirrored current
+       of about 0.1 IREF into its own comparison node, in the sense that reinforces it.
+     - Not built yet. The comparator is designed to this rule, and its slice rows measure the
+       hysteresis.
+   * - 3
+     - With the ramp's lag drive (about 0.5 nA at a trip point) against 0.05 nA of added noise,
+       a comparator without hysteresis still gives one edge per crossing. ramp_extra_edges reads
+       0 and the hysteresis fault is missed. The stretch row takes the widest gap, so one good
+       comparator hides six without hysteresis.
+     - A binding project row: the narrowest gap between up and down DC thresholds of every
+       comparator is at least 0.05 LSB at every corner. The hysteresis fault is pointed at it
+       as well as at ramp_extra_edges.
+     - Not built yet. Row flash3:spec:slice_hysteresis_min is pending.
+   * - 4
+     - No limit holds the IIN pin voltage. A p-type common-gate input at ss, -40 C, 1.0 V and
+       80 nA puts the pin near 0.97 V, where no sensor supplied from VDD can deliver the
+       current, while the bench's ideal source still does.
+     - The highest IIN pin voltage is VDD - 0.3 V from 0 to 8 IREF at every corner, stated with
+       the ports and checked by a binding row.
+     - Not built yet. Row flash3:spec:loop_pin_headroom is pending.
+   * - 5
+     - At the step from code 3 to 4 all three bits change through different gates, so the word
+       shows 7 or 0 for a gate delay. Each bit changes once, so ramp_extra_edges and the 1 us
+       hold rule see nothing, while a clockless consumer sees a false full-scale event.
+     - The flash3 datasheet states that D0 to D2 may show any word for a stated time after a
+       crossing, and that clockless consumers take events from T1 to T7.
+     - Not built yet. The statement goes into the flash3 datasheet and port table.

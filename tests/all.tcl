@@ -51,7 +51,7 @@ proc main {} {
     file delete $log
     tcltest::configure -testdir $here -file $pattern -notfile $skip \
         -singleproc 1 -outfile $log -errfile $log -verbose {pass body error}
-    tcltest::runAllTests
+    uplevel #0 tcltest::runAllTests
 
     set in [open $log]
     set text [read $in]

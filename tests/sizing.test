@@ -63,14 +63,34 @@ proc copy_limit {budget r} {
     return [expr {sqrt(($budget ** 2 - [dict get $coefficients reference] * $r ** 2) / [dict get $coefficients copy])}]
 }
 
-# Made-up constants with every sigma scaled, written to a temporary file
-proc scaled_constants {name factor} {
+# Made-up constants with one field of every point scaled
+proc scaled_constants {name key factor} {
     set in [open [case constants_made_up.tcl]]
     set text [read $in]
     close $in
-    set scaled [regsub -all {sigma ([0-9.e-]+)} $text "sigma \[expr {\\1 * $factor}\]"]
-    set scaled [subst -nobackslashes -novariables $scaled]
-    return [makeFile $scaled $name]
+    set scaled [regsub -all "\\m$key (\[0-9.e-\]+)" $text "$key \[expr {\\1 * $factor}\]"]
+    return [makeFile [subst -nobackslashes -novariables $scaled] $name]
+}
+
+# Reconciliation of the made-up points with one field of the first scaled
+proc reconcile_first {key factor} {
+    variable pdk_root
+    set points [dict get [sizing::load_constants [case constants_made_up.tcl]] points]
+    set point [lindex $points 0]
+    dict set point $key [expr {[dict get $point $key] * $factor}]
+    lset points 0 $point
+    set result [sizing::reconcile $points [sizing::read_card $pdk_root sky130A]]
+    return [failure {sizing::check_reconciled $result}]
+}
+
+proc reconcile_all {key factor} {
+    variable pdk_root
+    set path [scaled_constants constants_scaled.tcl $key $factor]
+    set constants [sizing::load_constants $path]
+    removeFile constants_scaled.tcl
+    set result [sizing::reconcile [dict get $constants points] [sizing::read_card $pdk_root sky130A]]
+    set message [failure {sizing::check_reconciled $result}]
+    return [list [format %.3f [dict get $result p implied_ratio]] [format %.3f [dict get $result p drawn_ratio]] $message]
 }
 
 proc stub_corners {table} {
@@ -310,47 +330,57 @@ test sizing-5.4 {script with kit name nokit exits non-zero} -body {
 
 # ------------------------------------------------------------------ reconciliation
 
-test sizing-6.1 {Monte Carlo 9 % above the card passes} -body {
-    set constants [sizing::load_constants [scaled_constants constants_109.tcl 1.09]]
-    set result [sizing::reconcile [dict get $constants points] [sizing::read_card $pdk_root sky130A]]
-    sizing::check_reconciled $result
-    format %.3f [dict get $result p ratio]
-} -cleanup {
-    removeFile constants_109.tcl
-} -result 1.090
+test sizing-6.1 {made-up points agree with the card} -body {
+    reconcile_all sigma 1.0
+} -result {1.000 1.000 {no error}}
 
-test sizing-6.2 {Monte Carlo 11 % above the card fails} -body {
-    set constants [sizing::load_constants [scaled_constants constants_111.tcl 1.11]]
-    set result [sizing::reconcile [dict get $constants points] [sizing::read_card $pdk_root sky130A]]
-    failure {sizing::check_reconciled $result}
-} -cleanup {
-    removeFile constants_111.tcl
-} -match glob -result {the Monte Carlo implies a n VT constant of 6.056 mV um, 1.11 times the card's 5.456 mV um, outside 10 %}
+test sizing-6.2 {pair sigma 9 % above gm/Id and the card passes} -body {
+    reconcile_all sigma 1.09
+} -result {1.090 1.000 {no error}}
 
-test sizing-6.3 {Monte Carlo 11 % below the card fails} -body {
-    set constants [sizing::load_constants [scaled_constants constants_089.tcl 0.89]]
-    set result [sizing::reconcile [dict get $constants points] [sizing::read_card $pdk_root sky130A]]
-    failure {sizing::check_reconciled $result}
-} -cleanup {
-    removeFile constants_089.tcl
-} -match glob -result {*0.89 times the card's 5.456 mV um, outside 10 %}
+test sizing-6.3 {pair sigma 11 % above gm/Id and the card fails} -body {
+    reconcile_all sigma 1.11
+} -result {1.110 1.000 {the n pair sigma implies a VT constant of 6.056 mV um through gm/Id, 1.11 times the card's 5.456 mV um, above 10 %}}
 
-test sizing-6.4 {one point 21 % off fails while the mean agrees} -body {
-    set points [dict get [sizing::load_constants [case constants_made_up.tcl]] points]
-    set point [lindex $points 0]
-    dict set point sigma [expr {[dict get $point sigma] * 1.21}]
-    lset points 0 $point
-    set result [sizing::reconcile $points [sizing::read_card $pdk_root sky130A]]
-    failure {sizing::check_reconciled $result}
-} -result {the n point 2 x 8 um at 10 nA implies 1.21 times the card constant, outside 20 %}
+test sizing-6.4 {pair sigma 11 % below gm/Id and the card passes} -body {
+    reconcile_all sigma 0.89
+} -result {0.890 1.000 {no error}}
 
-test sizing-6.5 {one point 19 % off passes} -body {
-    set points [dict get [sizing::load_constants [case constants_made_up.tcl]] points]
-    set point [lindex $points 0]
-    dict set point sigma [expr {[dict get $point sigma] * 1.19}]
-    lset points 0 $point
-    sizing::check_reconciled [sizing::reconcile $points [sizing::read_card $pdk_root sky130A]]
-} -result {}
+test sizing-6.5 {drawn VT spread 9 % above the card passes} -body {
+    lindex [reconcile_all vt_sigma 1.09] 2
+} -result {no error}
+
+test sizing-6.6 {drawn VT spread 11 % above the card fails} -body {
+    lindex [reconcile_all vt_sigma 1.11] 2
+} -result {the Monte Carlo drew a n VT constant of 6.056 mV um, 1.11 times the card's 5.456 mV um, outside 10 %}
+
+test sizing-6.7 {drawn VT spread 9 % below the card passes} -body {
+    lindex [reconcile_all vt_sigma 0.91] 2
+} -result {no error}
+
+test sizing-6.8 {drawn VT spread 11 % below the card fails} -body {
+    lindex [reconcile_all vt_sigma 0.89] 2
+} -result {the Monte Carlo drew a n VT constant of 4.856 mV um, 0.89 times the card's 5.456 mV um, outside 10 %}
+
+test sizing-6.9 {one pair sigma 21 % above gm/Id fails while the mean agrees} -body {
+    reconcile_first sigma 1.21
+} -result {the n point 2 x 8 um at 10 nA implies 1.21 times the card constant through gm/Id, above 20 %}
+
+test sizing-6.10 {one pair sigma 19 % above gm/Id passes} -body {
+    reconcile_first sigma 1.19
+} -result {no error}
+
+test sizing-6.11 {one drawn spread 21 % above the card fails} -body {
+    reconcile_first vt_sigma 1.21
+} -result {the n point 2 x 8 um at 10 nA drew 1.21 times the card constant, outside 20 %}
+
+test sizing-6.12 {one drawn spread 21 % below the card fails} -body {
+    reconcile_first vt_sigma 0.79
+} -result {the n point 2 x 8 um at 10 nA drew 0.79 times the card constant, outside 20 %}
+
+test sizing-6.13 {one drawn spread 19 % below the card passes} -body {
+    reconcile_first vt_sigma 0.81
+} -result {no error}
 
 # ------------------------------------------------------------------ EKV fit
 

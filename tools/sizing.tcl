@@ -27,6 +27,7 @@ namespace eval ::sizing {
     variable step_to     15e-9
     variable l_max       20.0
     variable w_min       0.42
+    variable w_max       40.0
     variable grid        0.5
 
     # Reconciliation of the card constants
@@ -38,7 +39,6 @@ namespace eval ::sizing {
     variable boltzmann_q 8.617333262e-5
     variable eps0        8.8541878128e-12
     variable overlap     0.25e-15
-    variable temp_nom    27.0
 
     # Corner runs: name, library section, supply, temperature
     variable corners {
@@ -222,7 +222,7 @@ proc ::sizing::load_constants {path} {
     set index 0
     foreach point $points {
         incr index
-        check_entry $point {type w l current samples seed mean sigma gmid vgs} "$path point $index"
+        check_entry $point {type w l current samples seed mean sigma vt_sigma vt_gain gmid vgs} "$path point $index"
         if {[dict get $point samples] < $min_samples} {
             fail "$path point $index: [dict get $point samples] samples, at least $min_samples needed"
         }
@@ -317,55 +317,73 @@ proc ::sizing::read_card {pdk_root pdk} {
 
 # ------------------------------------------------------------------ reconciliation
 
-# VT constant (V um) implied by one measured pair sigma
-proc ::sizing::implied_constant {point} {
+# VT constants (V um) of one point: the spread that the run drew, and the one
+# that its pair sigma implies through gm/Id
+proc ::sizing::point_constants {point} {
     dict with point {
-        return [expr {$sigma / (sqrt(2.0) * $gmid) * sqrt($w * $l)}]
+        set root_area [expr {sqrt($w * $l)}]
+        return [dict create \
+            drawn [expr {$vt_sigma / sqrt(2.0) * $root_area}] \
+            implied [expr {$sigma / (sqrt(2.0) * $gmid) * $root_area}] \
+            gain [expr {$vt_gain / $gmid}]]
     }
 }
 
-# Mean ratio of implied to card constant for each type; fails past tolerance
+proc ::sizing::mean {values} {
+    return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
+}
+
+# Ratios to the card constant for each point and their means, by type
 proc ::sizing::reconcile {points card} {
-    variable tol_mean
-    variable tol_point
     set result [dict create]
     foreach type {n p} {
-        set ratios {}
         set rows {}
         foreach point $points {
             if {[dict get $point type] ne $type} {
                 continue
             }
-            set implied [implied_constant $point]
-            set ratio [expr {$implied / [dict get $card $type]}]
-            lappend ratios $ratio
-            lappend rows [dict merge $point [dict create implied $implied ratio $ratio]]
+            set constants [point_constants $point]
+            dict set constants drawn_ratio [expr {[dict get $constants drawn] / [dict get $card $type]}]
+            dict set constants implied_ratio [expr {[dict get $constants implied] / [dict get $card $type]}]
+            lappend rows [dict merge $point $constants]
         }
-        set sum 0.0
-        foreach ratio $ratios {
-            set sum [expr {$sum + $ratio}]
+        set entry [dict create card [dict get $card $type] rows $rows]
+        foreach key {drawn implied gain drawn_ratio implied_ratio} {
+            dict set entry $key [mean [lmap row $rows {dict get $row $key}]]
         }
-        set mean [expr {$sum / [llength $ratios]}]
-        dict set result $type [dict create card [dict get $card $type] \
-            implied [expr {$mean * [dict get $card $type]}] ratio $mean rows $rows]
+        dict set result $type $entry
     }
     return $result
 }
 
+# The run must draw the card's spread. The pair sigma that gm/Id implies may
+# fall below the card but not above it, because the sizing takes gm/Id as the
+# current's VT sensitivity; where the model's own sensitivity is lower (the
+# p card) that only overstates the sigma.
 proc ::sizing::check_reconciled {result} {
     variable tol_mean
     variable tol_point
     dict for {type entry} $result {
-        set ratio [dict get $entry ratio]
+        set ratio [dict get $entry drawn_ratio]
         if {abs($ratio - 1.0) > $tol_mean} {
-            fail [format "the Monte Carlo implies a %s VT constant of %.3f mV um, %.2f times the card's %.3f mV um, outside %.0f %%" \
+            fail [format "the Monte Carlo drew a %s VT constant of %.3f mV um, %.2f times the card's %.3f mV um, outside %.0f %%" \
+                $type [expr {1e3 * [dict get $entry drawn]}] $ratio [expr {1e3 * [dict get $entry card]}] [expr {100 * $tol_mean}]]
+        }
+        set ratio [dict get $entry implied_ratio]
+        if {$ratio > 1.0 + $tol_mean} {
+            fail [format "the %s pair sigma implies a VT constant of %.3f mV um through gm/Id, %.2f times the card's %.3f mV um, above %.0f %%" \
                 $type [expr {1e3 * [dict get $entry implied]}] $ratio [expr {1e3 * [dict get $entry card]}] [expr {100 * $tol_mean}]]
         }
         foreach row [dict get $entry rows] {
-            if {abs([dict get $row ratio] - 1.0) > $tol_point} {
-                fail [format "the %s point %g x %g um at %g nA implies %.2f times the card constant, outside %.0f %%" \
-                    $type [dict get $row w] [dict get $row l] [expr {1e9 * [dict get $row current]}] \
-                    [dict get $row ratio] [expr {100 * $tol_point}]]
+            set where [format "%s point %g x %g um at %g nA" $type [dict get $row w] [dict get $row l] \
+                [expr {1e9 * [dict get $row current]}]]
+            if {abs([dict get $row drawn_ratio] - 1.0) > $tol_point} {
+                fail [format "the %s drew %.2f times the card constant, outside %.0f %%" \
+                    $where [dict get $row drawn_ratio] [expr {100 * $tol_point}]]
+            }
+            if {[dict get $row implied_ratio] > 1.0 + $tol_point} {
+                fail [format "the %s implies %.2f times the card constant through gm/Id, above %.0f %%" \
+                    $where [dict get $row implied_ratio] [expr {100 * $tol_point}]]
             }
         }
     }
@@ -719,7 +737,6 @@ proc ::sizing::corner_op {library folder nw nl pw pl} {
 # ------------------------------------------------------------------ design
 
 proc ::sizing::design {constants card corner_folder library} {
-    variable iref
     variable top
     variable n_units
     variable p_units
@@ -732,6 +749,7 @@ proc ::sizing::design {constants card corner_folder library} {
     variable step_to
     variable l_max
     variable w_min
+    variable w_max
     variable grid
     variable eps0
     variable overlap
@@ -754,7 +772,7 @@ proc ::sizing::design {constants card corner_folder library} {
     # Search grid, inside the lengths that the fixture measured
     set l_low [tcl::mathfunc::min {*}$lengths_seen]
     set lengths [grid_values $l_low $l_max $grid]
-    set widths [grid_values [expr {max($w_min, $grid)}] 40.0 $grid]
+    set widths [grid_values [expr {max($w_min, $grid)}] $w_max $grid]
     set ncands [candidates $model n $widths $lengths]
     set pcands [candidates $model p $widths $lengths]
 
@@ -770,7 +788,9 @@ proc ::sizing::design {constants card corner_folder library} {
         dict set coefficients $k [inl_coefficients $k $top]
     }
 
-    # Gate line and step
+    # Gate line and step. The whole channel counts at Cox, which bounds the
+    # weak-inversion gate capacitance from above, and the line is taken to
+    # start from 0 V after a long time at no input current.
     set cox [expr {[dict get $card epsrox] * $eps0 / [dict get $card toxe]}]
     set nw [dict get $ncand w]
     set nl [dict get $ncand l]
@@ -804,7 +824,6 @@ proc ::sizing::design {constants card corner_folder library} {
 # ------------------------------------------------------------------ report
 
 proc ::sizing::report {result card} {
-    variable iref
     variable n_units
     variable p_units
     variable mc_samples
@@ -817,28 +836,35 @@ proc ::sizing::report {result card} {
     variable slew_share
     variable step_time
     variable step_to
-    variable device
     set lines {}
 
     lappend lines "VT mismatch constants (sigma(VT) = A / sqrt(W L), W and L in um)"
+    lappend lines "         card     drawn   ratio    gm/Id form   ratio   worst point   VT gain / gm/Id"
     dict for {type entry} [dict get $result reconciled] {
         set worst 1.0
         foreach row [dict get $entry rows] {
-            if {abs([dict get $row ratio] - 1.0) > abs($worst - 1.0)} {
-                set worst [dict get $row ratio]
+            if {abs([dict get $row implied_ratio] - 1.0) > abs($worst - 1.0)} {
+                set worst [dict get $row implied_ratio]
             }
         }
-        lappend lines [format "  %s  card %6.3f mV um   Monte Carlo %6.3f mV um   ratio %.3f   worst point %.3f" \
-            $type [expr {1e3 * [dict get $entry card]}] [expr {1e3 * [dict get $entry implied]}] \
-            [dict get $entry ratio] $worst]
+        lappend lines [format "  %s   %6.3f    %6.3f   %5.3f    %6.3f       %5.3f   %5.3f         %5.3f" \
+            $type [expr {1e3 * [dict get $entry card]}] [expr {1e3 * [dict get $entry drawn]}] \
+            [dict get $entry drawn_ratio] [expr {1e3 * [dict get $entry implied]}] \
+            [dict get $entry implied_ratio] $worst [dict get $entry gain]]
     }
-    lappend lines [format "  p to n card ratio %.2f; card values used (tolerance %.0f %% on the mean, %.0f %% on each point)" \
-        [expr {[dict get $card p] / [dict get $card n]}] [expr {100 * $tol_mean}] [expr {100 * $tol_point}]]
+    lappend lines "  in mV um; drawn from the sampled delvto spread, gm/Id form is sigma_pair / (sqrt(2) gm/Id) sqrt(W L)"
+    lappend lines [format "  card used: drawn within %.0f %% (mean) and %.0f %% (each point), gm/Id form at most %.0f %% and %.0f %% above" \
+        [expr {100 * $tol_mean}] [expr {100 * $tol_point}] [expr {100 * $tol_mean}] [expr {100 * $tol_point}]]
+    lappend lines [format "  p to n card ratio %.2f" [expr {[dict get $card p] / [dict get $card n]}]]
+    dict for {type entry} [dict get $result reconciled] {
+        lappend lines [format "  %s: sigma_unit from the card and gm/Id is %+.1f %% against the Monte Carlo pair sigma" \
+            $type [expr {100 * (1.0 / [dict get $entry implied_ratio] - 1.0)}]]
+    }
     lappend lines ""
 
     lappend lines "gm/Id, EKV fit 2 / (n UT (1 + sqrt(1 + 4 IC))), IC = I / (I0 W/L), UT at 27 C"
     dict for {type fit} [dict get $result model fit] {
-        lappend lines [format "  %s  n %.3f   I0 %.3e A   rms error %.1f %%   worst %+.1f %% over %d points" \
+        lappend lines [format "  %s  slope n %.3f   I0 %.3e A   rms error %.1f %%   worst %+.1f %% over %d points" \
             $type [dict get $fit slope] [dict get $fit specific] [expr {100 * [dict get $fit rms]}] \
             [expr {100 * [dict get $fit worst]}] [dict get $fit count]]
     }
