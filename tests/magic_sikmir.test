@@ -125,6 +125,7 @@ foreach {name arguments pattern} {
     short-l       {n 5 0.34 {1 4}}                    {*under the project's least length*}
     long-l        {n 5 20.5 {1 4}}                    {*no model bin*}
     narrow-w      {p 0.40 20 {1 4}}                   {*no model bin*}
+    wide-w        {n 120 20 {1 4}}                    {*wider than the library*}
     off-grid      {n 5.005 20 {1 4}}                  {*off the 0.01 um grid*}
     bad-type      {q 5 20 {1 4}}                      {*type must be n or p*}
     bad-number    {n five 20 {1 4}}                   {*must be a number*}
@@ -142,6 +143,11 @@ foreach {name arguments pattern} {
 test refuse-unit-short {unit refuses L under 0.35 um} -body {
     list [catch {sikmir::unit n 1 0.3 -name t_bad_unit} message] [exists t_bad_unit]
 } -result {1 0}
+
+test refuse-unit-option {unit refuses an unknown option} -body {
+    list [catch {sikmir::unit n 1 1 -name t_bad_option -colour red} message] \
+        [string match {*unknown option*} $message] [exists t_bad_option]
+} -result {1 1 0}
 
 test refuse-half-drawn {a failure while drawing deletes the cell} -setup {
     rename sikmir::paint_unit saved_paint_unit

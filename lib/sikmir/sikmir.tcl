@@ -79,8 +79,11 @@ proc sikmir::check_size {w l} {
     if {$l > $lmax} {
         fail "L = $l um has no model bin (longest $lmax um); stack units in series"
     }
-    if {$w < $wmin || $w > $wmax} {
-        fail "W = $w um has no model bin here ($wmin um to $wmax um)"
+    if {$w < $wmin} {
+        fail "W = $w um has no model bin (narrowest $wmin um)"
+    }
+    if {$w > $wmax} {
+        fail "W = $w um is wider than the library draws one unit ($wmax um)"
     }
 }
 
@@ -250,7 +253,12 @@ proc sikmir::unit {type w l args} {
     check_type $type
     check_size $w $l
     array set option [list -name "sikmir_unit_${type}" -sensitive 0]
-    array set option $args
+    foreach {key value} $args {
+        if {![info exists option($key)]} {
+            fail "unknown option '$key' of unit"
+        }
+        set option($key) $value
+    }
     check_name $option(-name)
     set name $option(-name)
     new_cell $name
