@@ -130,10 +130,10 @@ not exist at this step of the work.
        prims 2, margin 5). One DC run prints all DC figures, and thresholds are found by a
        coarse sweep and bisection.
      - 9
-     - In part. The README records the run times on this machine: make 14 s, make test 34 s,
-       of which the prims sign-off took 10 s against its 2 minutes (8 cores, 2026-12-22). Not
-       built yet: the flash3, frontend and bias runs, and the DC run with coarse sweep and
-       bisection.
+     - In part. The README records the run times of .ci/run on a clean clone held to 2 cores:
+       make 15 s, make test 33 s, and the prims sign-off 8 s against its 2 minutes
+       (2026-12-22). Not built yet: the flash3, frontend and bias runs, and the DC run with
+       coarse sweep and bisection.
 
 2 Checks Without a Fault
 ------------------------

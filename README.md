@@ -74,14 +74,15 @@ tests/mirror_mc.test runs 200 copies of the generated prims_nmirror_1_4 subcircu
 
 ## 5 Run Times
 
-The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times measured on this machine (`nproc` = 8) are listed in the following table.
+The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with an empty HOME on 2026-12-22 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`.
 
-| Run | Time | Made by |
+| Run | 8 cores | 2 cores |
 |---|---|---|
-| `make` from a clean build/ | 14 s | `time make`, 2026-12-22 |
-| `make test` (tcltest suites and the prims sign-off) | 34 s | `time make test`, 2026-12-22 |
-| `signoff run signoff/prims.toml` | 10 s | the same `make test` run |
-| `make mismatch` (outside CI) | 223 s on one core | `time tclsh tools/mismatch_mc.tcl`, 2026-12-22 |
+| `make` from a clean clone | 13 s | 15 s |
+| `make test` (tcltest suites and the prims sign-off) | 37 s | 33 s |
+| `signoff run signoff/prims.toml` alone | 8 s | 8 s |
+| whole `.ci/run` | 50 s | 48 s |
+| `make mismatch` (outside CI, one core) | 223 s | |
 
 The prims run stays well within its 2 minutes. flash3, frontend and bias are not built yet, so their shares are not measured.
 
