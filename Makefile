@@ -27,6 +27,7 @@ prims: build/sizing/units.tcl
 	rm -rf build/prims
 	$(MAGIC) layout/prims.tcl < /dev/null
 	test -s build/prims/prims_nmirror_1_4.gds -a -s build/prims/prims_pmirror_ref7.gds
+	test $$(ls build/prims/prims_sweep_*.gds | wc -l) -eq $$(grep -c '^prims_sweep_' layout/prims_sweep.table)
 
 benches: build/benches/mirrors.spice
 

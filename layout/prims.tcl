@@ -6,6 +6,7 @@ lappend auto_path [file join [pwd] lib]
 package require sikmir
 
 set units build/sizing/units.tcl
+set sweep layout/prims_sweep.table
 set out   build/prims
 
 if {![file readable $units]} {
@@ -29,6 +30,24 @@ if {[catch {
         -name prims_pmirror_ref7 -rows 3 -sensitive 1
     sikmir::guard_ring prims_pmirror_ref7
     sikmir::write_cell prims_pmirror_ref7 $out
+
+    # ---------------------------------------------------------------- mirror sweep
+
+    set in [open $sweep]
+    set lines [split [read $in] \n]
+    close $in
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
+            continue
+        }
+        if {[catch {llength $line} fields] || $fields != 6} {
+            error "$sweep: cannot read '$line'"
+        }
+        lassign $line cell type w l ratios rows
+        sikmir::mirror $type $w $l $ratios -name $cell -rows $rows -sensitive 1
+        sikmir::guard_ring $cell
+        sikmir::write_cell $cell $out
+    }
 } message]} {
     puts stderr "prims: $message"
     exit 1

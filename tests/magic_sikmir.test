@@ -196,6 +196,49 @@ test ring-drc {ringed mirrors are clean in Magic's full rules} -body {
     set counts
 } -result {0 0}
 
+# ---------------------------------------------------------------- diodes at row ends
+
+# Sets 08 and 05 of layout/prims_sweep.table, whose diode units end a row.
+# Before the fix the gate strip stopped 0.035 um short of such a diode.
+test diode-last-order {the diode ends row 1 of the p set and rows of the n set} -body {
+    list [lrange [sikmir::interdigitate {1 2 4}] 0 3] [sikmir::interdigitate {5 3}]
+} -result {{2 1 2 0} {0 1 0 0 1 0 1 0}}
+
+test diode-last-drc {mirrors with a diode last in a row are clean in Magic's full rules} -body {
+    sikmir::mirror p 0.42 0.5 {1 2 4} -name t_diode_last_p -rows 2 -sensitive 1
+    sikmir::mirror n 15 0.35 {5 3} -name t_diode_last_n -rows 3 -sensitive 1
+    set counts {}
+    foreach cell {t_diode_last_p t_diode_last_n} {
+        sikmir::guard_ring $cell
+        load $cell
+        select top cell
+        drc style drc(full)
+        drc check
+        drc catchup
+        lappend counts [drc list count total]
+    }
+    drc off
+    set counts
+} -result {0 0}
+
+# ---------------------------------------------------------------- latch-up reach
+
+test reach-inside {a unit just inside the tap reach is drawn} -body {
+    sikmir::mirror n 24 5 {1 4} -name t_reach_in
+    exists t_reach_in
+} -result 1
+
+test reach-past {a unit just past the tap reach is refused and leaves no cell} -body {
+    set caught [catch {sikmir::mirror n 24.5 5 {1 4} -name t_reach_out} message]
+    list $caught [string match {sikmir: W = 24.5 um leaves diffusion of row 1*from every tap*} $message] \
+        [exists t_reach_out]
+} -result {1 1 0}
+
+test reach-rows {more rows bring a wide unit back within reach} -body {
+    sikmir::mirror n 30 5 {1 4} -name t_reach_rows -rows 5
+    exists t_reach_rows
+} -result 1
+
 # ---------------------------------------------------------------- output
 
 test write-files {a cell is written as .mag, .gds and .spice} -body {

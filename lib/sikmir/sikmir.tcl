@@ -335,6 +335,7 @@ proc sikmir::mirror {type w l ratios args} {
 
 proc sikmir::draw_mirror {type w l ratios name optionlist} {
     variable gap
+    variable sd_ext
     variable col_w
     variable gate_lo
     variable gate_hi
@@ -384,6 +385,8 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
     set dummies {}
     set rail_tracks {}
     set gate_strips {}
+    set reach_rows {}
+    set tap_below ""
     set y_base 0.0
     foreach row $rows {
         set y0 [expr {$y_base - $track_top + $track_span}]
@@ -406,8 +409,7 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
         }
 
         # units
-        set first_active ""
-        set last_active ""
+        set strip_end ""
         foreach slot $slots index [lsequence [llength $slots]] {
             set x0 [expr {$index * $pitch + 0.5}]
             set is_dummy [expr {$slot eq "dummy"}]
@@ -422,22 +424,23 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
                 continue
             }
             via1 $dc [lindex $track_y $slot]
-            if {$first_active eq ""} {
-                set first_active $x0
-            }
-            set last_active [expr {$x0 + $l}]
+            set strip_end [expr {$x0 + $l - 0.02}]
             incr devices
             lappend lines "XM$devices [lindex $nets $slot] IN $rail $rail $device w=$w l=$l"
             if {$slot == 0} {
-                # diode: drain column joins the gate strip
+                # A diode's drain column rises into the gate strip. Where the
+                # diode is last in its row the strip is carried over that
+                # column, or it would stop 0.035 um short of it (met1.2 and
+                # an open gate).
                 rect metal1 [expr {$dc - $col_w / 2}] [expr {$y0 + $w - 0.1}] [expr {$dc + $col_w / 2}] [expr {$y0 + $w + $gate_hi}]
+                set strip_end [expr {$dc + $col_w / 2}]
             }
         }
 
         # gate strip, joined left of the row to the other rows
         set gy1 [expr {$y0 + $w + $gate_lo}]
         set gy2 [expr {$y0 + $w + $gate_hi}]
-        rect metal1 [expr {$gate_x - 0.13}] $gy1 [expr {$last_active - 0.02}] $gy2
+        rect metal1 [expr {$gate_x - 0.13}] $gy1 $strip_end $gy2
         lappend gate_strips [list $gy1 $gy2]
 
         for {set t 0} {$t < $ntracks} {incr t} {
@@ -446,10 +449,13 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
         set y_base [expr {$y_base + $row_h}]
 
         # tap strip between rows, tied to the next row's rail track
+        set diff_right [expr {([llength $slots] - 1) * $pitch + 0.5 + $l + $sd_ext}]
         if {$y_base < [llength $rows] * $row_h - 1e-6} {
             array set layer [layers $type]
             set ty1 [expr {$gy2 + 0.4}]
             set ty2 [expr {$ty1 + 0.6}]
+            lappend reach_rows [list $y0 $diff_right $tap_below $ty1]
+            set tap_below $ty2
             set tx2 [expr {$x_end - 0.3}]
             rect $layer(tap) 0.3 $ty1 $tx2 $ty2
             rect locali 0.3 $ty1 $tx2 $ty2
@@ -461,6 +467,8 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
                 via1 $x [expr {$ty1 + 0.3}]
                 rect metal2 [expr {$x - 0.13}] [expr {$ty1 + 0.14}] [expr {$x + 0.13}] [expr {$rail_bottom + 0.1}]
             }
+        } else {
+            lappend reach_rows [list $y0 $diff_right $tap_below ""]
         }
     }
 
@@ -498,6 +506,41 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
     property sikmir_rail [list $rail -0.5 [expr {[lindex $join_x end] + 0.13}] {*}$rail_tracks]
     if {$type eq "p"} {
         well_cover
+    }
+    check_reach $w $reach_rows
+}
+
+# Latch-up rules LU.2 and LU.3 want every diffusion within 15 um of a tap.
+# The taps are the strips between rows and the ring that guard_ring draws
+# ring_space outside the cell. Magic's full rules flagged units 0.6 um
+# narrower than this sum predicts, so 0.5 um of the reach is kept back on
+# each side.
+proc sikmir::check_reach {w reach_rows} {
+    variable ring_space
+    variable sd_ext
+    variable scale
+    set reach 14.5
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set left [expr {$bx1 / double($scale) - $ring_space}]
+    set right [expr {$bx2 / double($scale) + $ring_space}]
+    set bottom [expr {$by1 / double($scale) - $ring_space}]
+    set top [expr {$by2 / double($scale) + $ring_space}]
+    set x1 [expr {max(0.5 - $sd_ext, $left + $reach)}]
+    foreach row $reach_rows index [lsequence [llength $reach_rows]] {
+        lassign $row y0 diff_right below above
+        if {$below eq ""} {
+            set below $bottom
+        }
+        if {$above eq ""} {
+            set above $top
+        }
+        set x2 [expr {min($diff_right, $right - $reach)}]
+        set y1 [expr {max($y0, $below + $reach)}]
+        set y2 [expr {min($y0 + $w, $above - $reach)}]
+        if {$x1 <= $x2 && $y1 <= $y2} {
+            fail "W = $w um leaves diffusion of row [expr {$index + 1}] more than 15 um from every tap (LU.2, LU.3); use a narrower unit or more rows"
+        }
     }
 }
 
