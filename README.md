@@ -27,11 +27,11 @@ The build uses Magic 8.3, xschem 3.4, ngspice, netgen, KLayout, tclsh 8.6 with t
 
 The project needs the tool `signoff`, which judges every configuration in signoff/ against its locked limits file: DRC in KLayout and in Magic's full rules, LVS, extraction, the specification rows on the extracted netlists at the three corners, and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, which is printed at the end of `make test`.
 
-The configurations of this step are listed in the following table.
+The configurations of this step are listed in the following table. The sweep cells are mirrors drawn from the parameter sets of layout/prims_sweep.table, each ringed and judged for DRC, LVS and extraction only.
 
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
-| prims | prims_nmirror_1_4, prims_pmirror_ref7 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
+| prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
 
 ## 3 Library
 
@@ -44,9 +44,9 @@ The library is the Tcl package `sikmir` in lib/sikmir/, loaded into Magic with `
 | `sikmir::guard_ring` | cell | a p tap ring to VSS around n devices, or an n tap ring in n-well to VDD around p devices, joined to the cell's rail tracks |
 | `sikmir::write_cell` | cell, folder | the cell as .mag and .gds and its subcircuit as .spice |
 
-Every unit of a mirror has the same orientation, with its source on the left and its drain on the right. The units of all outputs are interleaved along each row, so that each output's units are spread evenly, and a shorted dummy stands at both ends of every row. Source and drain columns of every unit run the full height of the track area below the row, and only the via to its own track differs from unit to unit. The gate is one metal1 strip above each row, joined to the diode unit's drain in its row and to the other rows at the left-hand side. A mirror of several rows has a tap strip between rows and joins its tracks in metal1 at the right-hand side.
+Every unit of a mirror has the same orientation, with its source on the left and its drain on the right. The units of all outputs are interleaved along each row, so that each output's units are spread evenly, and a shorted dummy stands at both ends of every row. Source and drain columns of every unit run the full height of the track area below the row, and only the via to its own track differs from unit to unit. The gate is one metal1 strip above each row, joined to the drains of the diode units in its row and to the other rows at the left-hand side. Where a diode unit ends its row, the strip is carried over that unit's drain column. A mirror of several rows has a tap strip between rows and joins its tracks in metal1 at the right-hand side.
 
-Each cell records its parameters in Magic properties: sikmir_type, sikmir_ratios, sikmir_unit, sikmir_sensitive, sikmir_dummies (the centre of every dummy gate, in um), sikmir_rail and, once ringed, sikmir_ring. A bad parameter (a ratio of 0, L under 0.35 um or over 20 um, W under 0.42 um, a size off the 0.01 um grid, an unknown pattern or option) stops the procedure with a message that starts with `sikmir:`, and no cell is left behind.
+Each cell records its parameters in Magic properties: sikmir_type, sikmir_ratios, sikmir_unit, sikmir_sensitive, sikmir_dummies (the centre of every dummy gate, in um), sikmir_rail and, once ringed, sikmir_ring. A bad parameter (a ratio of 0, L under 0.35 um or over 20 um, W under 0.42 um, a size off the 0.01 um grid, an unknown pattern or option) stops the procedure with a message that starts with `sikmir:`, and no cell is left behind. The same holds for a mirror that leaves some diffusion more than 15 um from the ring and the tap strips (latch-up rules LU.2 and LU.3). The widest unit accepted depends on the outputs and rows: with one row it is 24 um for an n 1:4 mirror of L = 5 um (tests/magic_sikmir.test, cases reach-inside and reach-past) and 20 um for an n mirror of seven outputs of L = 2 um (a Magic run outside CI on 2026-12-22, W in 0.5 um steps), and more rows bring a wider unit back within reach. The check keeps 0.5 um of the 15 um in reserve on each side, because Magic's full rules flagged units about 0.6 um narrower than the plain sum predicts.
 
 ## 4 Unit Sizes
 
@@ -74,15 +74,15 @@ tests/mirror_mc.test runs 200 copies of the generated prims_nmirror_1_4 subcircu
 
 ## 5 Run Times
 
-The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with an empty HOME on 2026-12-22 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`.
+The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with ../shared beside it and an empty HOME on 2026-12-22 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`. They include the 22 sweep cells.
 
 | Run | 8 cores | 2 cores |
 |---|---|---|
-| `make` from a clean clone | 13 s | 15 s |
-| `make test` (tcltest suites and the prims sign-off) | 37 s | 33 s |
-| `signoff run signoff/prims.toml` alone | 8 s | 8 s |
-| whole `.ci/run` | 50 s | 48 s |
-| `make mismatch` (outside CI, one core) | 223 s | |
+| `make` from a clean clone | 11 s | 12 s |
+| `make test` (tcltest suites and the prims sign-off) | 32 s | 48 s |
+| `signoff run signoff/prims.toml` alone | 17 s | 20 s |
+| whole `.ci/run` | 43 s | 60 s |
+| `make mismatch` (outside CI, one core, earlier step) | 223 s | |
 
 The prims run stays well within its 2 minutes. flash3, frontend and bias are not built yet, so their shares are not measured.
 
@@ -94,9 +94,9 @@ The folders are listed in the following table.
 |---|---|
 | lib/sikmir/ | the Magic Tcl primitive library |
 | layout/ | Tcl scripts that build cells from the library |
-| cells/ | xschem symbols |
+| cells/ | xschem symbols, each compared pin for pin with its generated subcircuit by tests/symbol_pins.test |
 | benches/ | xschem testbenches and measurement scripts |
 | signoff/ | configurations, copies of the locked limits, pending list |
-| tools/ | sizing script, mismatch Monte Carlo and its output |
+| tools/ | sizing script, mismatch Monte Carlo and its output, symbol pin comparison |
 | tests/ | tcltest suites, cases/ for inputs written here, faults/ for planted faults |
 | doc/ | the design review table |
