@@ -2,21 +2,22 @@
 # Makefile  Builds Sikmir's layouts, netlists and views, runs its tests
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
-PDK      ?= sky130A
+PDK        ?= sky130A
 export PDK
 
-MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEM   := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
-            --tcl 'set undo_type memory' --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
-CONFIGS  := prims
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# xschem runs only the last --tcl option, so every setting goes into one
+XSCHEM     := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
+CONFIGS    := prims flash3
 
-.PHONY: all prims benches test mismatch clean
+.PHONY: all prims flash3 benches schematics test mismatch clean
 
 # ---------------------------------------------------------------- build
 
-all: prims benches
+all: prims flash3 benches schematics
 
 build/sizing/units.tcl: tools/sizing.tcl tools/mismatch_constants.tcl
 	mkdir -p build/sizing
@@ -29,12 +30,25 @@ prims: build/sizing/units.tcl
 	test -s build/prims/prims_nmirror_1_4.gds -a -s build/prims/prims_pmirror_ref7.gds
 	test $$(ls build/prims/prims_sweep_*.gds | wc -l) -eq $$(grep -c '^prims_sweep_' layout/prims_sweep.table)
 
-benches: build/benches/mirrors.spice
+flash3: build/sizing/units.tcl
+	rm -rf build/flash3
+	$(MAGIC) layout/flash3.tcl < /dev/null
+	test -s build/flash3/flash3_comparator.gds -a -s build/flash3/flash3_slice_1.gds -a -s build/flash3/flash3_slice_7.gds
+
+benches: build/benches/mirrors.spice build/benches/slice.spice
+
+schematics: build/schematics/flash3_comparator.spice build/schematics/flash3_slice_1.spice \
+            build/schematics/flash3_slice_7.spice
 
 build/benches/%.spice: benches/%.sch $(wildcard cells/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem
-	$(XSCHEM) -o build/benches -N $*.spice $<
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o build/benches -N $*.spice $<
 	test -s $@ && ! grep -q 'IS MISSING' $@
+
+build/schematics/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+	mkdir -p build/schematics $(HOME)/.xschem
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' -o build/schematics -N $*.spice $<
+	test -s $@ && ! grep -q 'IS MISSING' $@ && grep -q '^\.subckt $* ' $@
 
 # ---------------------------------------------------------------- tests and sign-off
 
@@ -45,6 +59,7 @@ test: all
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || status=1; \
 	done; \
+	tclsh tests/all.tcl signoff || status=1; \
 	echo "---------------------------------------------------------------- signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -4,6 +4,8 @@
 #
 # tclsh tests/all.tcl             suites that need only tclsh
 # magic ... tests/all.tcl magic   suites named magic_*.test, inside Magic
+# tclsh tests/all.tcl signoff     suites named signoff_*.test, which read
+#                                 the reports of a finished signoff run
 #
 # A failing case named in signoff/pending as brief:miss:NAME is a listed miss:
 # it is printed but does not fail the run. A listed miss that passes fails the
@@ -22,16 +24,16 @@ package require tcltest
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set in_magic [expr {[lindex $argv end] eq "magic"}]
+set mode [expr {[lindex $argv end] in {magic signoff} ? [lindex $argv end] : "tclsh"}]
 source [file join $here tally.tcl]
 
 # Magic ends a script that raises an error with exit code 0, so every error
 # of the run is turned into exit code 1 here.
 proc main {} {
-    global here root in_magic
-    set label [expr {$in_magic ? "magic" : "tclsh"}]
-    set pattern [expr {$in_magic ? "magic_*.test" : "*.test"}]
-    set skip [expr {$in_magic ? "" : "magic_*.test"}]
+    global here root mode
+    set label $mode
+    set pattern [dict get {tclsh *.test magic magic_*.test signoff signoff_*.test} $mode]
+    set skip [expr {$mode eq "tclsh" ? "magic_*.test signoff_*.test" : ""}]
     set log [file join $root build tests $label.out]
     file mkdir [file dirname $log]
     file delete $log

@@ -91,6 +91,24 @@ test mirror-ports {ports in the subcircuit's order} -body {
     lindex [netlist t_ref7] 0
 } -result {.subckt t_ref7 IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD}
 
+test mirror-diode-group {a single ratio is a diode group alone, ports IN and the rail} -body {
+    sikmir::mirror n 0.5 4 {10} -name t_diodes -rows 2
+    list [lindex [netlist t_diodes] 0] [count_drain t_diodes IN] \
+        [llength [lsearch -all -glob [netlist t_diodes] {XM* IN IN VSS VSS *}]]
+} -result {{.subckt t_diodes IN VSS} 10 10}
+
+test mirror-diode-group-drc {a ringed diode group is clean in Magic's full rules} -body {
+    sikmir::guard_ring t_diodes
+    load t_diodes
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    set count
+} -result 0
+
 test mirror-sensitive {the sensitive tag is kept where asked} -body {
     sikmir::mirror n 2 8 {1 1} -name t_tag -sensitive 1
     load t_tag
@@ -121,7 +139,7 @@ test interdigitate-spread {the diode of a 1:4 mirror sits in the middle} -body {
 
 foreach {name arguments pattern} {
     zero-ratio    {n 5 20 {1 0}}                      {*ratio '0'*}
-    one-ratio     {n 5 20 {4}}                        {*needs the diode*}
+    no-ratio      {n 5 20 {}}                         {*needs the diode*}
     short-l       {n 5 0.34 {1 4}}                    {*under the project's least length*}
     long-l        {n 5 20.5 {1 4}}                    {*no model bin*}
     narrow-w      {p 0.40 20 {1 4}}                   {*no model bin*}
@@ -238,6 +256,267 @@ test reach-rows {more rows bring a wide unit back within reach} -body {
     sikmir::mirror n 30 5 {1 4} -name t_reach_rows -rows 5
     exists t_reach_rows
 } -result 1
+
+# ---------------------------------------------------------------- sized devices
+
+proc full_drc {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}
+
+# A via2 of 0.28 um at x y lands wholly on metal2 and clear of every via1.
+proc clear_landing {cell x y} {
+    load $cell
+    set box [list [sikmir::i [expr {$x - 0.14}]] [sikmir::i [expr {$y - 0.14}]] \
+        [sikmir::i [expr {$x + 0.14}]] [sikmir::i [expr {$y + 0.14}]]]
+    box values {*}$box
+    select clear
+    select area via1
+    set via [llength [lindex [what -list] 0]]
+    select clear
+    select area metal2
+    set covered [expr {[select bbox] eq $box}]
+    select clear
+    expr {$via == 0 && $covered}
+}
+
+set inverter {
+    {MN n 0.42 0.5 Y A VSS}
+    {MP p 0.42 2   Y A VDD}
+}
+
+test devices-netlist {one line per device, bulk on the rail of its type} -body {
+    sikmir::devices t_inv {A Y VDD VSS} $inverter
+    netlist t_inv
+} -result {{.subckt t_inv A Y VDD VSS} {XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5} {XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2} {.ends t_inv}}
+
+test devices-ports {ports labelled on metal in the given order} -body {
+    load t_inv
+    set found {}
+    foreach port {A Y VDD VSS} {
+        lappend found [port $port index]
+    }
+    set found
+} -result {1 2 3 4}
+
+test devices-record {kind, ports and devices are recorded} -body {
+    load t_inv
+    list [property sikmir_kind] [property sikmir_ports] [llength [property sikmir_devices]] \
+        [lsort [lmap track [property sikmir_tracks] {lindex $track 0}]]
+} -result {devices {A Y VDD VSS} 2 {A VDD VSS Y}}
+
+# The contract comparator, and a cell of least sizes whose p devices fall on
+# both sides of the channel, so that the n-well is joined across it.
+set comparator {
+    {N1  n 0.42 12   Y1 X  VSS}
+    {P1  p 0.42 8    Y1 PB VDD}
+    {NHO n 0.5  4    X  HB SH}
+    {NHS n 0.42 8    SH Y1 VSS}
+    {N2  n 1    0.35 Y2 Y1 VSS}
+    {P2  p 0.42 8    Y2 PB VDD}
+    {N3  n 0.42 0.5  T  Y2 VSS}
+    {P3  p 0.42 2    T  Y2 VDD}
+}
+set least {
+    {NA n 0.42 0.35 A  B VSS}
+    {NB n 0.42 0.35 B  A VSS}
+    {PA p 0.42 0.35 A  C VDD}
+    {PB p 0.42 0.35 C  A VDD}
+    {PC p 0.42 0.35 B  C VDD}
+    {PD p 0.42 0.35 C  B VDD}
+}
+
+test devices-drc {cells of devices are clean in Magic's full rules} -body {
+    sikmir::devices t_comparator {X PB HB T VDD VSS} $comparator
+    sikmir::devices t_least {A B C VDD VSS} $least
+    list [full_drc t_inv] [full_drc t_comparator] [full_drc t_least]
+} -result {0 0 0}
+
+test devices-landings {every landing of every port is on metal2, clear of via1} -body {
+    set bad {}
+    set count 0
+    foreach port {X PB HB T VDD VSS} {
+        foreach spot [sikmir::landings t_comparator $port] {
+            incr count
+            if {![clear_landing t_comparator {*}$spot]} {
+                lappend bad $port $spot
+            }
+        }
+    }
+    list [expr {$count > 100}] $bad
+} -result {1 {}}
+
+test devices-fold {the long device stands alone on one side, in either order} -body {
+    # In one row these would take 19.45 um; folded, the 8 um device on its
+    # own side sets a width of about 11 um.
+    set devices {
+        {ML n 0.42 8 A B VSS}
+        {M1 n 0.42 2 B A VSS}
+        {M2 n 0.42 2 A B VSS}
+        {M3 n 0.42 2 B A VSS}
+    }
+    sikmir::devices t_fold_long_first {A B VSS} $devices
+    sikmir::devices t_fold_long_last {A B VSS} [lreverse $devices]
+    set widths {}
+    foreach cell {t_fold_long_first t_fold_long_last} {
+        lassign [sikmir::bounds $cell] x1 y1 x2 y2
+        lappend widths [expr {$x2 - $x1 < 12.0}]
+    }
+    set widths
+} -result {1 1}
+
+test landings-check {the landing check catches a via1 and a place off metal2} -body {
+    load t_comparator
+    lassign [lindex [property sikmir_tracks] 0] net y1 y2 x1 x2 vias
+    set y [expr {($y1 + $y2) / 2.0}]
+    list [clear_landing t_comparator [lindex $vias 0] $y] \
+        [clear_landing t_comparator [expr {$x1 - 1.0}] $y] \
+        [clear_landing t_comparator [lindex [sikmir::landings t_comparator $net] 0 0] $y]
+} -result {0 0 1}
+
+test devices-reach-inside {a device just inside the tap reach is drawn} -body {
+    sikmir::devices t_dev_reach_in {A VSS} {{M1 n 13.79 1 A A VSS}}
+    exists t_dev_reach_in
+} -result 1
+
+foreach {name ports devices pattern} {
+    bad-type       {A VSS}         {{M1 q 1 1 A A VSS}}                          {*type must be n or p*}
+    off-grid       {A VSS}         {{M1 n 1.005 1 A A VSS}}                      {*off the 0.01 um grid*}
+    short-l        {A VSS}         {{M1 n 1 0.34 A A VSS}}                       {*under the project's least length*}
+    long-l         {A VSS}         {{M1 n 1 20.01 A A VSS}}                      {*no model bin*}
+    narrow-w       {A VSS}         {{M1 n 0.41 1 A A VSS}}                       {*no model bin*}
+    reach-past     {A VSS}         {{M1 n 13.8 1 A A VSS}}                       {*more than 15 um from its tap strip*}
+    bad-number     {A VSS}         {{M1 n wide 1 A A VSS}}                       {*must be a number*}
+    six-fields     {A VSS}         {{M1 n 1 1 A A}}                              {*must have 7 fields*}
+    eight-fields   {A VSS}         {{M1 n 1 1 A A VSS VSS}}                      {*must have 7 fields*}
+    unused-port    {A Z VSS}       {{M1 n 1 1 A A VSS}}                          {*port 'Z' is used by no device*}
+    same-name      {A VSS}         {{M1 n 1 1 A A VSS} {M1 n 1 1 A A VSS}}       {*'M1' is used twice*}
+    same-port      {A A VSS}       {{M1 n 1 1 A A VSS}}                          {*names a port twice*}
+    no-bulk-port   {A VSS}         {{M1 p 1 1 A A VSS}}                          {*needs port VDD*}
+    bad-net        {A VSS}         {{M1 n 1 1 A 1A VSS}}                         {*must be letters*}
+    no-devices     {A VSS}         {}                                            {*no devices*}
+    no-ports       {}              {{M1 n 1 1 A A VSS}}                          {*at least one port*}
+} {
+    test devices-refuse-$name "devices refuses $name and leaves no cell" -body {
+        set cell t_bad_dev_[string map {- _} $name]
+        set caught [catch {sikmir::devices $cell $ports $devices} message]
+        list $caught [string match "sikmir: $pattern" $message] [exists $cell]
+    } -result {1 1 0}
+}
+
+test devices-refuse-option {devices refuses an unknown option and a bad tag} -body {
+    list [catch {sikmir::devices t_bad_dev_option {A VSS} {{M1 n 1 1 A A VSS}} -colour red} first] \
+        [string match {sikmir: unknown option*} $first] \
+        [catch {sikmir::devices t_bad_dev_option {A VSS} {{M1 n 1 1 A A VSS}} -sensitive 2} second] \
+        [string match {sikmir: sensitive must be*} $second] [exists t_bad_dev_option]
+} -result {1 1 1 1 0}
+
+test devices-refuse-existing {a cell name in use is refused} -body {
+    list [catch {sikmir::devices t_inv {A Y VDD VSS} $inverter} message] [string match {*exists already*} $message]
+} -result {1 1}
+
+test devices-half-drawn {a failure while drawing devices deletes the cell} -setup {
+    rename sikmir::paint_device saved_paint_device
+    proc sikmir::paint_device {args} {
+        error "drawing failed on purpose"
+    }
+} -body {
+    list [catch {sikmir::devices t_dev_half {A Y VDD VSS} $inverter} message] $message [exists t_dev_half]
+} -cleanup {
+    rename sikmir::paint_device {}
+    rename saved_paint_device sikmir::paint_device
+} -result {1 {drawing failed on purpose} 0}
+
+# ---------------------------------------------------------------- assembly
+
+test landings-mirror {every landing on ringed mirrors' ports is on metal2, clear of via1} -body {
+    set bad {}
+    foreach {cell ports} {t_n14 {IN OUT1 VSS} t_ref7 {IN OUT3 OUT7 VDD} t_diodes {IN VSS}} {
+        foreach port $ports {
+            foreach spot [sikmir::landings $cell $port] {
+                if {![clear_landing $cell {*}$spot]} {
+                    lappend bad $cell $port $spot
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test landings-not-port {a net that is no port of the cell is refused} -body {
+    list [catch {sikmir::landings t_n14 OUT2} message] [string match {sikmir: cell t_n14 has no port OUT2} $message]
+} -result {1 1}
+
+test assemble-netlist {blocks become instances of their cells} -body {
+    sikmir::guard_ring t_tag
+    sikmir::assemble t_asm {A Y VDD VSS} {{inv t_inv {A Y VDD VSS}}} {{mir t_tag {Y A VSS}}}
+    netlist t_asm
+} -result {{.subckt t_asm A Y VDD VSS} {Xinv A Y VDD VSS t_inv} {Xmir Y A VSS t_tag} {.ends t_asm}}
+
+test assemble-ports {ports labelled on the channel's lines in the given order} -body {
+    load t_asm
+    set found {}
+    foreach port {A Y VDD VSS} {
+        lappend found [port $port index]
+    }
+    set found
+} -result {1 2 3 4}
+
+test assemble-drc {an assembly is clean in Magic's full rules} -body {
+    sikmir::assemble t_asm_two {A Y VDD VSS} \
+        {{one t_inv {A Y VDD VSS}} {two t_inv {Y A VDD VSS}}} {{mir t_tag {Y A VSS}}}
+    list [full_drc t_asm] [full_drc t_asm_two]
+} -result {0 0}
+
+test assemble-write {children are written ahead of the parent, each once} -body {
+    sikmir::write_cell t_asm_two $scratch
+    set in [open [file join $scratch t_asm_two.spice]]
+    set text [read $in]
+    close $in
+    set found {}
+    foreach line [split $text \n] {
+        if {[string match .subckt* $line]} {
+            lappend found [lindex $line 1]
+        }
+    }
+    list $found [file exists [file join $scratch t_inv.mag]] [file exists [file join $scratch t_asm_two.gds]]
+} -result {{t_inv t_tag t_asm_two} 1 1}
+
+foreach {name ports top bottom pattern} {
+    foreign-cell   {A}         {{one t_foreign {A}}}                      {}                       {*not drawn by this library*}
+    net-count      {A}         {{one t_inv {A Y VDD}}}                    {}                       {*joins 3 nets to the 4 ports of t_inv*}
+    lone-port      {A Z}       {{one t_inv {A Y VDD VSS}}}                {}                       {*port 'Z' is joined to no block*}
+    same-instance  {A}         {{one t_inv {A Y VDD VSS}}}                {{one t_inv {A Y VDD VSS}}} {*'one' is used twice*}
+    short-block    {A}         {{one t_inv}}                              {}                       {*must be {instance cell nets}*}
+    empty-top      {A}         {}                                         {{one t_inv {A Y VDD VSS}}} {*no block to place above*}
+    same-port      {A A}       {{one t_inv {A Y VDD VSS}}}                {}                       {*names a port twice*}
+} {
+    test assemble-refuse-$name "assemble refuses $name and leaves no cell" -setup {
+        if {![exists t_foreign]} {
+            cellname create t_foreign
+        }
+    } -body {
+        set cell t_bad_asm_[string map {- _} $name]
+        set caught [catch {sikmir::assemble $cell $ports $top $bottom} message]
+        list $caught [string match "sikmir: $pattern" $message] [exists $cell]
+    } -result {1 1 0}
+}
+
+test assemble-no-room {a drop that finds no free place is refused before the cell exists} -body {
+    # Blocks two and four face each other with their nets in opposite
+    # order, so their four drops must all stand apart, and their short
+    # tracks leave no room for that.
+    sikmir::devices t_stub {A VSS} {{M1 n 0.42 0.35 A A VSS}}
+    set caught [catch {sikmir::assemble t_bad_asm_room {A B} \
+        {{one t_stub {A VSS}} {two t_stub {B VSS}}} {{three t_stub {B VSS}} {four t_stub {A VSS}}}} message]
+    list $caught [string match {sikmir: no free place*} $message] [exists t_bad_asm_room]
+} -result {1 1 0}
 
 # ---------------------------------------------------------------- output
 

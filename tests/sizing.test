@@ -139,6 +139,20 @@ test sizing-1.5 {threshold outside the range fails} -body {
     failure {sizing::inl_terms 8}
 } -result {threshold 8 outside 1 to 7}
 
+# ------------------------------------------------------------------ slice sigma
+
+test sizing-1.6 {slice threshold sigma of 1:7 with its own diodes} -body {
+    format %.5f [sizing::slice_sigma 7 0.01 0.026]
+} -result [format %.5f [expr {7 * sqrt(0.026 ** 2 * 8.0 / 7.0 + 2 * 0.01 ** 2)}]]
+
+test sizing-1.7 {slice of one unit counts the diode as much as the output} -body {
+    format %.5f [sizing::slice_sigma 1 0.0 0.02]
+} -result [format %.5f [expr {0.02 * sqrt(2.0)}]]
+
+test sizing-1.8 {slice of no units fails} -body {
+    failure {sizing::slice_sigma 0 0.01 0.02}
+} -result {slice threshold 0 is not a whole number of units}
+
 # ------------------------------------------------------------------ budget
 
 test sizing-2.1 {budget of 0.5 LSB over 200 samples at 99.5 % run yield} -body {
@@ -478,6 +492,21 @@ test sizing-9.2 {gate line, passive step and slew current from the stub corners}
 } -cleanup {
     restore_corners
 } -result {1 1 1}
+
+test sizing-9.4 {slice sigmas of the design come from its chosen units} -setup {
+    stub_corners $corners
+} -body {
+    set constants [sizing::load_constants [case constants_made_up.tcl]]
+    set card [sizing::read_card $pdk_root sky130A]
+    set result [sizing::design $constants $card [temporaryDirectory] unused]
+    set ncand [dict get $result chosen n]
+    set psigma [dict get $result chosen p sigma]
+    lmap k {1 7} {
+        format %.6f [expr {[dict get $result slices $k] / [sizing::slice_sigma $k [dict get $ncand sigma $k] $psigma]}]
+    }
+} -cleanup {
+    restore_corners
+} -result {1.000000 1.000000}
 
 test sizing-9.3 {script writes no units file when the constants are missing} -body {
     set out [file join [temporaryDirectory] units_missing.tcl]

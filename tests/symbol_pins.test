@@ -79,7 +79,8 @@ test cells-found {cells/ holds symbols to compare} -body {
 foreach symbol $symbols {
     set cell [file rootname [file tail $symbol]]
     test cell-$cell "symbol $cell has the ports of its generated subcircuit" -body {
-        set found [glob -nocomplain -directory [file join $root build] */$cell.spice]
+        # build/schematics holds xschem's netlists, which take their pins from the symbol
+        set found [lsearch -all -inline -not [glob -nocomplain -directory [file join $root build] */$cell.spice] */build/schematics/*]
         if {[llength $found] != 1} {
             error "expected one generated build/*/$cell.spice, found [llength $found]"
         }

@@ -565,6 +565,16 @@ proc ::sizing::inl_profile {copy_sigma reference_sigma {top 7}} {
     return $profile
 }
 
+# Threshold sigma of one slice, in LSB. A slice holds its own p diode and
+# k reference units, and an n diode with one input copy, both copy and diode
+# at k IREF at threshold. No endpoint fit removes the diodes here.
+proc ::sizing::slice_sigma {k copy_sigma reference_sigma} {
+    if {![string is integer -strict $k] || $k < 1} {
+        fail "slice threshold $k is not a whole number of units"
+    }
+    return [expr {$k * sqrt($reference_sigma ** 2 * (1.0 + 1.0 / $k) + 2.0 * $copy_sigma ** 2)}]
+}
+
 # ------------------------------------------------------------------ budget
 
 # Numerical Recipes erfc, fractional error under 1.2e-7
@@ -811,7 +821,13 @@ proc ::sizing::design {constants card corner_folder library} {
         dict set mirrors $k [expr {[dict get $pcand sigma] * sqrt(1.0 + 1.0 / $k)}]
     }
 
-    return [dict create reconciled $reconciled model $model budget $budget \
+    # Slices of the flash3 sign-off
+    set slices [dict create]
+    foreach k {1 7} {
+        dict set slices $k [slice_sigma $k [dict get $ncand sigma $k] [dict get $pcand sigma]]
+    }
+
+    return [dict create reconciled $reconciled model $model budget $budget slices $slices \
         chosen $chosen profile $profile dominant $dominant coefficients $coefficients \
         cox $cox unit_cap $unit_cap line_cap $line_cap voltages $voltages worst $worst \
         passive $passive slew $slew n_sigma $n_sigma \
@@ -929,6 +945,12 @@ proc ::sizing::report {result card} {
     dict for {k sigma} [dict get $result mirrors] {
         lappend lines [format "  p reference 1:%d          %.2f %%" $k [expr {100 * $sigma}]]
     }
+    lappend lines ""
+
+    lappend lines "Slice threshold sigma (own diodes, copy at k IREF)"
+    dict for {k sigma} [dict get $result slices] {
+        lappend lines [format "  k = %d   %.4f LSB" $k $sigma]
+    }
     return [join $lines \n]
 }
 
@@ -955,6 +977,9 @@ proc ::sizing::write_units {path result command} {
         slew_a              [dict get $result slew]]
     dict for {k sigma} [dict get $result mirrors] {
         lappend values pref1$k,sigma_ratio $sigma
+    }
+    dict for {k sigma} [dict get $result slices] {
+        lappend values slice$k,sigma_lsb $sigma
     }
 
     file mkdir [file dirname $path]

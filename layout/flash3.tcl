@@ -1,0 +1,158 @@
+# ============================================================================
+# flash3.tcl  Comparator and slices of the flash ADC
+# ============================================================================
+
+lappend auto_path [file join [pwd] lib]
+package require sikmir
+
+set units build/sizing/units.tcl
+set out   build/flash3
+
+# ---------------------------------------------------------------- comparator
+
+set comparator_devices {
+    {N1   n 0.42 12   Y1 X  VSS}
+    {P1   p 0.42 8    Y1 PB VDD}
+    {NHO  n 0.5  4    X  HB SH}
+    {NHS  n 0.42 8    SH Y1 VSS}
+    {N2   n 1    0.35 Y2 Y1 VSS}
+    {P2   p 0.42 8    Y2 PB VDD}
+    {N3   n 0.42 0.5  T  Y2 VSS}
+    {P3   p 0.42 2    T  Y2 VDD}
+}
+
+proc flash3_comparator {} {
+    global comparator_devices
+    sikmir::devices flash3_comparator {X PB HB T VDD VSS} $comparator_devices
+}
+
+# ---------------------------------------------------------------- slice
+
+# Width and height of a ringed mirror for each row count, from trial cells
+# that are deleted again
+proc ringed_sizes {type w l ratios rows_list} {
+    set sizes {}
+    foreach rows $rows_list {
+        set trial [sikmir::mirror $type $w $l $ratios -name flash3_trial -rows $rows -sensitive 1]
+        sikmir::guard_ring $trial
+        lassign [sikmir::bounds $trial] x1 y1 x2 y2
+        lappend sizes $rows [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        sikmir::drop_cell $trial
+    }
+    return $sizes
+}
+
+# Rows of the three mirrors and the blocks above and below the channel that
+# give the smallest slice, tried over every choice
+proc slice_plan {k} {
+    global sizing
+    set units [expr {$k + 2}]
+    set ref_rows {}
+    for {set rows 1} {$rows <= min(3, $units)} {incr rows} {
+        lappend ref_rows $rows
+    }
+    set size(ref)  [ringed_sizes p $sizing(p,w) $sizing(p,l) [list 1 $k 1] $ref_rows]
+    set size(in)   [ringed_sizes n $sizing(n,w) $sizing(n,l) {1 1} {1 2}]
+    set size(hyst) [ringed_sizes n 0.5 4 {10} {1 2 3}]
+    lassign [sikmir::bounds flash3_comparator] x1 y1 x2 y2
+    set comparator [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    # seven lines: IIN IREF X IB T VDD VSS
+    set channel [expr {$sikmir::line_p * 8}]
+    set gap $sikmir::block_gap
+
+    set best ""
+    foreach {ref_r ref_wh} $size(ref) {
+        foreach {in_r in_wh} $size(in) {
+            foreach {hyst_r hyst_wh} $size(hyst) {
+                array set wh [list ref $ref_wh in $in_wh hyst $hyst_wh comparator $comparator]
+                for {set mask 1} {$mask < 15} {incr mask} {
+                    set top {}
+                    set bottom {}
+                    foreach block {ref in hyst comparator} bit {1 2 4 8} {
+                        if {$mask & $bit} {
+                            lappend top $block
+                        } else {
+                            lappend bottom $block
+                        }
+                    }
+                    set width 0.0
+                    set height $channel
+                    foreach tier [list $top $bottom] {
+                        set tier_w [expr {-$gap}]
+                        set tier_h 0.0
+                        foreach block $tier {
+                            lassign $wh($block) bw bh
+                            set tier_w [expr {$tier_w + $bw + $gap}]
+                            set tier_h [expr {max($tier_h, $bh)}]
+                        }
+                        set width [expr {max($width, $tier_w)}]
+                        set height [expr {$height + $tier_h}]
+                    }
+                    set area [expr {$width * $height}]
+                    if {$best eq "" || $area < $best - 1e-6} {
+                        set best $area
+                        set plan [list $ref_r $in_r $hyst_r $top $bottom]
+                    }
+                }
+            }
+        }
+    }
+    return $plan
+}
+
+# flash3_slice K: the reference output of K units, one input copy, the
+# hysteresis diode and the comparator, joined through one channel
+proc flash3_slice {k} {
+    global sizing
+    set name flash3_slice_$k
+    if {"flash3_comparator" ni [cellname list allcells]} {
+        flash3_comparator
+    }
+    lassign [slice_plan $k] ref_rows in_rows hyst_rows top bottom
+
+    sikmir::mirror p $sizing(p,w) $sizing(p,l) [list 1 $k 1] -name ${name}_ref -rows $ref_rows -sensitive 1
+    sikmir::guard_ring ${name}_ref
+    sikmir::mirror n $sizing(n,w) $sizing(n,l) {1 1} -name ${name}_in -rows $in_rows -sensitive 1
+    sikmir::guard_ring ${name}_in
+    sikmir::mirror n 0.5 4 {10} -name ${name}_hyst -rows $hyst_rows -sensitive 1
+    sikmir::guard_ring ${name}_hyst
+
+    array set block [list \
+        ref        [list ref  ${name}_ref    {IREF X IB VDD}] \
+        in         [list in   ${name}_in     {IIN X VSS}] \
+        hyst       [list hyst ${name}_hyst   {IB VSS}] \
+        comparator [list comp flash3_comparator {X IREF IB T VDD VSS}]]
+    set above {}
+    foreach part $top {
+        lappend above $block($part)
+    }
+    set below {}
+    foreach part $bottom {
+        lappend below $block($part)
+    }
+    sikmir::assemble $name {IIN IREF T VDD VSS} $above $below
+    puts "flash3: $name with reference rows $ref_rows, input rows $in_rows, hysteresis rows $hyst_rows;\
+        above the channel $top, below it $bottom"
+    return $name
+}
+
+# ---------------------------------------------------------------- build
+
+if {![file readable $units]} {
+    puts stderr "flash3: $units is missing; run the sizing script first"
+    exit 1
+}
+source $units
+if {[catch {
+    drc off
+    flash3_comparator
+    sikmir::write_cell flash3_comparator $out
+    foreach k {1 7} {
+        flash3_slice $k
+        sikmir::write_cell flash3_slice_$k $out
+    }
+} message]} {
+    puts stderr "flash3: $message"
+    exit 1
+}
+quit -noprompt

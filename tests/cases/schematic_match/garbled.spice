@@ -1,0 +1,2 @@
+* t_slice cut off after its first line
+.subc

@@ -1,0 +1,1 @@
+set sizing(slice7,sigma_lsb)     0.215

@@ -1,0 +1,1 @@
+set sizing(slice1,sigma_lsb)     0.04

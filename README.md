@@ -8,7 +8,7 @@ README.md  Sikmir library, build and sign-off
 
 Sikmir is a Magic Tcl library of matched layout primitives for nanoampere current-mode circuits on SKY130 (sky130A). Every primitive is drawn from one unit device, with dummies at the row ends, symmetric gate and drain wiring and a tap ring of the right type, and every generator writes the SPICE subcircuit of what it drew from the same parameters. The library is proved on a clockless 3-bit current-mode flash ADC (flash3) and the subthreshold bias that feeds it, which a neuromorphic sensor group places on several chips.
 
-This step holds the sizing script, the generators `unit`, `mirror` and `guard_ring`, and the prims sign-off configuration. flash3, bias and frontend are not built yet, and signoff/pending lists every row, cell and fault of the specification that is still open.
+This step holds the sizing script, the library's generators, the prims sign-off configuration, and the first part of flash3: its current comparator and the threshold slice, signed off for k = 1 and k = 7 in the flash3 configuration. The whole ADC, bias and frontend are not built yet, and signoff/pending lists every row, cell and fault of the specification that is still open.
 
 ## 1 Set-up
 
@@ -16,8 +16,8 @@ Two commands do all set-up on a fresh machine with the tools below.
 
 | Command | Result |
 |---|---|
-| `make` | sizes the units, generates every layout (.mag, .gds) and subcircuit into build/prims/, netlists the xschem testbenches into build/benches/ |
-| `make test` | runs the tcltest suites, then `signoff run` for every configuration, then prints signoff/pending |
+| `make` | sizes the units, generates every layout (.mag, .gds) and subcircuit into build/prims/ and build/flash3/, netlists the xschem testbenches into build/benches/ and the cell schematics into build/schematics/ |
+| `make test` | runs the tcltest suites, then `signoff run` for every configuration, then the suites that read the sign-off reports (tests/signoff_*.test), then prints signoff/pending |
 
 `make mismatch` reruns the fixed-seed Monte Carlo that writes tools/mismatch_constants.tcl. It is kept out of `make` because it takes about 4 minutes, and its output is committed. `.ci/run` installs what is missing, runs both commands and ends with a line `N passed, N failed`.
 
@@ -32,6 +32,7 @@ The configurations of this step are listed in the following table. The sweep cel
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
 | prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
+| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, slice_sigma (stretch), fault comparator_no_hysteresis | OPEN: the rows of the whole ADC, its input loop and its encoder wait for those parts |
 
 ## 3 Library
 
@@ -40,9 +41,11 @@ The library is the Tcl package `sikmir` in lib/sikmir/, loaded into Magic with `
 | Procedure | Parameters | Result |
 |---|---|---|
 | `sikmir::unit` | type (n, p), W, L, `-name`, `-sensitive` | one lvt device with ports D, G, S |
-| `sikmir::mirror` | type, W, L, ratio list (diode units first, such as `1 4`), `-name`, `-pattern interdigitated`, `-rows`, `-dummies`, `-sensitive` | a 1:k or multi-output mirror with ports IN, OUT1 to OUTn and VSS or VDD |
+| `sikmir::mirror` | type, W, L, ratio list (diode units first, such as `1 4`; a single count such as `10` is a diode group alone), `-name`, `-pattern interdigitated`, `-rows`, `-dummies`, `-sensitive` | a 1:k or multi-output mirror with ports IN, OUT1 to OUTn and VSS or VDD |
 | `sikmir::guard_ring` | cell | a p tap ring to VSS around n devices, or an n tap ring in n-well to VDD around p devices, joined to the cell's rail tracks |
-| `sikmir::write_cell` | cell, folder | the cell as .mag and .gds and its subcircuit as .spice |
+| `sikmir::devices` | name, ports, device list `{name type W L D G S}`, `-sensitive` | a small cell of individually sized devices on both sides of one channel of metal2 tracks, with tap strips and n-well, ports on metal2 |
+| `sikmir::assemble` | name, ports, blocks above and below `{instance cell nets}` | blocks placed on both sides of a channel and joined by metal2 lines and metal3 drops over the rings |
+| `sikmir::write_cell` | cell, folder | the cell and every cell below it as .mag, the cell as .gds, and the subcircuits of the whole hierarchy, children first, as .spice |
 
 Every unit of a mirror has the same orientation, with its source on the left and its drain on the right. The units of all outputs are interleaved along each row, so that each output's units are spread evenly, and a shorted dummy stands at both ends of every row. Source and drain columns of every unit run the full height of the track area below the row, and only the via to its own track differs from unit to unit. The gate is one metal1 strip above each row, joined to the drains of the diode units in its row and to the other rows at the left-hand side. Where a diode unit ends its row, the strip is carried over that unit's drain column. A mirror of several rows has a tap strip between rows and joins its tracks in metal1 at the right-hand side.
 
@@ -72,7 +75,57 @@ The Monte Carlo gives the card's VT spread for both types (n 1.002, p 1.012 of t
 
 tests/mirror_mc.test runs 200 copies of the generated prims_nmirror_1_4 subcircuit with mismatch (seed 7301) and measured a ratio sigma of 1.193 %, 2.6 % below the prediction, against a tolerance of 25 % (`make test`, 2026-12-22).
 
-## 5 Run Times
+## 5 flash3 Comparator and Slice
+
+A slice decides one threshold of flash3. Its k reference units source k IREF into the comparison node X, and one input copy sinks the input current from it, so X falls when IIN exceeds k IREF and rises otherwise. The comparator turns X into the output T, which is high when IIN is above the threshold. The slice of this step holds its own diodes, so it stands alone on a bench. In flash3 the diodes will be shared by all seven thresholds.
+
+The ports of the slice are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| IIN | input | signal current into the pin, into the n input diode |
+| IREF | input | reference current drawn out of the pin, from the p reference diode |
+| T | output | high when IIN is above the threshold |
+| VDD, VSS | supply | 1.0 V to 1.5 V |
+
+The parts of the slice are listed in the following table. Each is drawn by the library with the unit sizes of section 4, ringed, and placed on both sides of one wiring channel by `sikmir::assemble`.
+
+| Part | Drawn by | Nets |
+|---|---|---|
+| p reference mirror {1 k 1} of 2.5 um x 19.5 um units | `sikmir::mirror` | IN = IREF, OUT1 = X (k units), OUT2 = IB (one unit, the comparator's bias) |
+| n input mirror {1 1} of 8.5 um x 20 um units | `sikmir::mirror` | IN = IIN, OUT1 = X |
+| n hysteresis diode {10} of 0.5 um x 4 um units | `sikmir::mirror` | IN = IB, which carries IREF |
+| flash3_comparator | `sikmir::devices` | X, PB = IREF, HB = IB, T |
+
+The comparator has eight devices. Stage 1 is an n input device (0.42 um x 12 um, gate X) with a p load of 0.42 um x 8 um biased from PB, so its current is bounded by a fraction of IREF at any input. Its output Y1 switches the hysteresis sink: one unit of the hysteresis diode (gate HB, 0.1 IREF) sinks current from X while Y1 is high, through a switch in its source (0.42 um x 8 um, gate Y1). X, Y1 and the sink form a loop of starved stages only, which regenerates, so every threshold is a fold of that loop. The sink reinforces the decision in current, which makes the hysteresis about 0.1 IREF at every k and every IREF (architecture section 5.4). It is one-sided, so the down threshold lies about 0.1 IREF below the up threshold and the mean of the two about 0.05 LSB below k IREF. The switch sits in the source because its gate, when it faced X, injected charge against the decision and made the comparator chatter at ff. Stage 2 is a starved n input stage (1 um x 0.35 um with a 0.42 um x 8 um p load) whose trip point lies between the values of Y1 at the two folds, so its output rests at a rail under every DC input, the inputs next to each threshold included (DR1). One inverter with a pfet of L = 2 um drives T. An earlier stage 2 was a starved Schmitt trigger whose feedback came from the inverter after it. At that trigger's own fold its output sat at the inverter's trip point, and the inverter drew up to 0.6 uA next to a threshold (schematic simulation at ff, -40 C, 1.5 V).
+
+The testbench benches/slice.sch holds slices 1 and 7, each with its own supply, IREF sink, swept input and 200 fF on IIN, and every stimulus in units of {iref}. Its control code finds each threshold by a DC sweep from 0 to 8 IREF in steps of 0.25 IREF and bisection to 0.001 IREF. Each probe is reached by a DC sweep from 0.5 IREF outside the bracket on the approach side, from below for the up threshold and from above for the down threshold (DR12). The supply figure is the largest supply current over every point of every sweep, the probes next to each threshold included (DR1). The sign-off runs ngspice in HSPICE compatibility (ngbehavior=hsa), where a DC sweep solves every point afresh and forgets the comparator's state, so the bench holds one idle XSPICE buffer, with which ngspice starts each point from the last. tests/slice_search.test shows that the hysteresis vanishes without it. benches/slice_dc.tcl turns the log into the figures of the slice rows and fails on a missing threshold, a search that never crossed, or a down threshold more than 0.002 IREF above its up threshold.
+
+The slice rows run on the extracted netlists at tt, ss and ff, each over the temperatures -40 C, 27 C and 85 C and the supplies 1.0 V, 1.2 V and 1.5 V, which include the crossings of slow and cold at high supply and fast and hot at low supply. Their limits are listed in the following table. The supply limit is the share of one comparator in the flash3 budget (280 nA for seven comparators), and the limit of the stretch row slice_sigma is the sigma of a slice 7 built from units at the mismatch budget's limits (input copy 1.0 %, reference unit 2.6 %).
+
+| Row | Figure | Limit |
+|---|---|---|
+| slice_threshold_error | largest abs((up + down)/2 - k), slices 1 and 7 | at most 0.25 LSB |
+| slice_hysteresis_low | narrowest up - down | at least 0.05 LSB |
+| slice_hysteresis_high | widest up - down | at most 0.2 LSB |
+| slice_supply | largest supply current less (k + 1) IREF, IIN from 0 to 8 IREF | at most 40 nA |
+| slice_sigma (stretch) | sigma of (up + down)/2 - 7 of slice 7 over 40 samples at tt | at most 0.218 LSB |
+
+The results of `signoff run signoff/flash3.toml` on 2026-12-22 are listed in the following table, each as the least and greatest value over the nine temperature and supply points of the corner.
+
+| Corner | Threshold error | Hysteresis | Supply beyond (k + 1) IREF |
+|---|---|---|---|
+| tt | 0.056 LSB to 0.134 LSB (85 C, 1.5 V) | 0.0957 LSB to 0.1025 LSB | 22.0 nA to 24.7 nA |
+| ss | 0.055 LSB to 0.159 LSB (-40 C, 1.0 V) | 0.0938 LSB to 0.1025 LSB | 19.4 nA to 21.9 nA |
+| ff | 0.054 LSB to 0.184 LSB (85 C, 1.5 V) | 0.0967 LSB to 0.1035 LSB | 24.8 nA to 28.6 nA |
+
+The threshold error is largest at k = 7 and grows with the supply there, from -0.045 LSB at 1.0 V to +0.104 LSB at 1.5 V at tt, 27 C (0.30 LSB/V, same run). The k reference units see a drain voltage of VDD less the comparator's trip point, while their diode sees its own gate voltage, and the p unit's current rises by about 5 % per volt of drain voltage (schematic simulation of one unit, 2026-12-22). That error is common to all k in proportion, a gain error that the endpoint fit of inl removes. At k = 1 the error is mostly the 0.05 LSB of the one-sided hysteresis. The areas from the same run are 239 um2 for the comparator, 4311 um2 for slice 1 and 6299 um2 for slice 7.
+
+The Monte Carlo of slice 7 (40 fixed-seed samples at tt, signoff row slice_sigma) gave a threshold sigma of 0.170 LSB. The sizing script predicts 0.215 LSB for a slice with its own diodes, 7 sqrt(sigma_p^2 (1 + 1/7) + 2 sigma_n^2) with the unit sigmas of section 4, the input copy at 70 nA. The measurement is 20.9 % below the prediction, inside the 30 % tolerance of tests/signoff_slice_mc.test. The tolerance covers the scatter of a sigma over 40 samples (about 11 % for one standard error), and the p term, which is 80 % of the variance, is sized with the card's constant, which is 11.9 % conservative (section 4).
+
+tests/slice_hand.test compares slice 7 at tt, 27 C, 1.2 V with a hand calculation from the currents of its parts, each held at the comparator's trip point (0.4355 V): 70.984 nA from the seven reference units, a hysteresis current of 1.0189 nA (a tenth of the bias unit's current), and an input copy ratio of 1.0043. By hand the up threshold is 7.0679 LSB and the down threshold 6.9665 LSB. The search gave 7.0659 LSB and 6.9683 LSB (`make test`, 2026-12-22), within the test's 0.02 LSB.
+
+## 6 Run Times
 
 The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with ../shared beside it and an empty HOME on 2026-12-22 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`. They include the 22 sweep cells.
 
@@ -86,7 +139,7 @@ The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and 
 
 The prims run stays well within its 2 minutes. flash3, frontend and bias are not built yet, so their shares are not measured.
 
-## 6 Repository
+## 7 Repository
 
 The folders are listed in the following table.
 
@@ -94,9 +147,9 @@ The folders are listed in the following table.
 |---|---|
 | lib/sikmir/ | the Magic Tcl primitive library |
 | layout/ | Tcl scripts that build cells from the library |
-| cells/ | xschem symbols, each compared pin for pin with its generated subcircuit by tests/symbol_pins.test |
+| cells/ | xschem schematics and symbols; each symbol is compared pin for pin with its generated subcircuit (tests/symbol_pins.test) and each schematic device for device in netgen (tests/schematic_match.test) |
 | benches/ | xschem testbenches and measurement scripts |
 | signoff/ | configurations, copies of the locked limits, pending list |
-| tools/ | sizing script, mismatch Monte Carlo and its output, symbol pin comparison |
+| tools/ | sizing script, mismatch Monte Carlo and its output, symbol pin comparison, schematic against generated netlist comparison |
 | tests/ | tcltest suites, cases/ for inputs written here, faults/ for planted faults |
 | doc/ | the design review table |
