@@ -39,8 +39,13 @@ not exist at this step of the work.
        starved regenerative stage. The supply figure includes each threshold, located by
        bisection.
      - 5.4, 8.2
-     - Not built yet: the flash3 and frontend supply rows with bisection-located thresholds, and
-       a test of the DC measurement with a current peak between grid points.
+     - In part. The slice bench locates both thresholds of slices 1 and 7 by bisection and takes
+       the supply over every probe. Row slice_supply holds the current beyond the reference path
+       within 40 nA at 27 points of each corner; the largest was 28.6 nA at ff, 85 C, 1.5 V
+       (signoff run of 2026-12-23). tests/slice_search.test plants a supply peak within 0.02 IREF
+       of a threshold and checks that the search reports it. The same search found the earlier
+       comparator drawing 0.6 uA next to a threshold (section 4, CS2). Not built yet: the flash3 and
+       frontend supply rows.
    * - DR2
      - Stimuli fixed in nA do not follow the bias. With IREF at 8.8 nA (ss, -40 C) a step to
        65 nA lands in code 7. With IREF above 11.4 nA a ramp from 0 to 80 nA never reaches
@@ -72,8 +77,12 @@ not exist at this step of the work.
        The ramp carries a fixed-seed trrandom current of 0.005 LSB rms. A threshold is the mean
        of the up and down sweeps, which removes the hysteresis from INL and dc_vs_tran.
      - 5.4, 8.2
-     - Not built yet: the fault hysteresis_removed, which must fail ramp_extra_edges, and the
-       stretch row hysteresis.
+     - In part. The comparator sinks 0.1 IREF from its own node while its output is high, and
+       rows slice_hysteresis_low and slice_hysteresis_high hold the gap of slices 1 and 7
+       between 0.05 LSB and 0.2 LSB; it measured 0.094 LSB to 0.104 LSB over 27 points of each
+       corner (signoff run of 2026-12-23). The fault comparator_no_hysteresis takes the gap to
+       about zero and fails slice_hysteresis_low. Not built yet: the fault hysteresis_removed on
+       the whole ADC, which must fail ramp_extra_edges, and the stretch row hysteresis.
    * - DR5
      - A full-adder encoder goes from code 3 to 4 through 7 or 0, because carries arrive after
        sums. The ramp measurement would count that as a reversal on a sound design, and a
@@ -100,8 +109,10 @@ not exist at this step of the work.
        which the Monte Carlo reproduces within 1.2 %. tests/mirror_mc.test compares the
        predicted ratio sigma of the generated 1:4 mirror (1.224 %) with a Monte Carlo run of
        that mirror (1.193 %, make test, 2026-12-22). The chosen units need no series stack.
-       Not built yet: the Monte Carlo run of the slice against the prediction, inl_mc and
-       make mc200.
+       The Monte Carlo of slice 7 (signoff row slice_sigma, 40 samples at tt) gave a threshold
+       sigma of 0.195 LSB against 0.215 LSB predicted by the sizing script for a slice with its
+       own diodes, 9.3 % below it, and tests/signoff_slice_mc.test holds the two within 30 %
+       (signoff run of 2026-12-23). Not built yet: inl_mc and make mc200.
    * - DR7
      - The step budget took a 1.0 V swing on the comparison node and a gate line of 3 pF to
        9 pF. At 1.5 V the node swings 1.2 V (24 us), and the re-sized gate line of 6 pF to
@@ -110,7 +121,9 @@ not exist at this step of the work.
      - The comparison node may be clamped near its trip point. The step is budgeted at ss and
        at ff with the re-sized gate line and the slew current that it needs.
      - 5.4, 5.6
-     - Not built yet: the step row at tt, ss and ff.
+     - Not built yet: the step row at tt, ss and ff. The slice's comparison node is not clamped
+       yet, and on the extracted slice 7 the comparator alone takes up to 46.3 us at ff
+       (section 4, CS3).
    * - DR8
      - The SCM reference current follows mobility times UT squared. With the kit's mobility
        exponent it scales by 0.79 at -40 C and 1.18 at 85 C, which leaves little of the 30 %
@@ -130,10 +143,11 @@ not exist at this step of the work.
        prims 2, margin 5). One DC run prints all DC figures, and thresholds are found by a
        coarse sweep and bisection.
      - 9
-     - In part. The README records the run times of .ci/run on a clean clone held to 2 cores:
-       make 15 s, make test 33 s, and the prims sign-off 8 s against its 2 minutes
-       (2026-12-22). Not built yet: the flash3, frontend and bias runs, and the DC run with
-       coarse sweep and bisection.
+     - In part. The README records the run times of .ci/run on a clean clone held to 2 cores,
+       and the prims sign-off against its 2 minutes. The flash3 sign-off of this step (the slice
+       bench with coarse sweep and bisection at 27 points and 40 samples) takes 44 s on 2 cores,
+       and the README projects the whole flash3 configuration from it. Not built yet: the whole
+       flash3, frontend and bias runs.
 
 2 Checks Without a Fault
 ------------------------
@@ -168,16 +182,18 @@ part when it is built, and the rows named are listed in signoff/pending.
        that reads 3.5 IREF as code 2 passes every row.
      - flash3 and frontend carry a binding offset row, 6 T1 / (T7 - T1) - 1 within 0.25 LSB at
        every corner and over the 40 mismatch samples, with a share in the mismatch budget.
-     - Not built yet. Row flash3:spec:loop_offset is pending. The frontend has no project
-       row name on the locked list, so its row is added with the frontend.
+     - Not built yet. Rows loop_offset and loop_offset_mc are written in the flash3
+       configuration and pending. The frontend rows stand under frontend:spec:loop* until the
+       frontend is built.
    * - 2
      - A Schmitt trigger placed after the starved inverter gives its voltage window divided by
        the inverter's gain and multiplied by the node conductance as current hysteresis. That is
        about 0.0015 LSB at k = 1 and 0.01 LSB at k = 7, 5 to 30 times short of 0.05 LSB.
      - The comparator sets its hysteresis in current: the decision switches a mirrored current
        of about 0.1 IREF into its own comparison node, in the sense that reinforces it.
-     - Not built yet. The comparator is designed to this rule, and its slice rows measure the
-       hysteresis.
+     - Held. The comparator sinks 0.1 IREF from its own node in the sense that reinforces the
+       decision, and rows slice_hysteresis_low and slice_hysteresis_high measure 0.094 LSB to
+       0.104 LSB at k = 1 and 7 over the corners.
    * - 3
      - With the ramp's lag drive (about 0.5 nA at a trip point) against 0.05 nA of added noise,
        a comparator without hysteresis still gives one edge per crossing. ramp_extra_edges reads
@@ -186,7 +202,9 @@ part when it is built, and the rows named are listed in signoff/pending.
      - A binding project row: the narrowest gap between up and down DC thresholds of every
        comparator is at least 0.05 LSB at every corner. The hysteresis fault is pointed at it
        as well as at ramp_extra_edges.
-     - Not built yet. Row flash3:spec:slice_hysteresis_min is pending.
+     - Not built yet for the whole ADC. Row slice_hysteresis_min is written on the dc bench and
+       pending. For the slices, slice_hysteresis_low holds the narrowest gap of both, and the
+       fault comparator_no_hysteresis fails it.
    * - 4
      - No limit holds the IIN pin voltage. A p-type common-gate input at ss, -40 C, 1.0 V and
        80 nA puts the pin near 0.97 V, where no sensor supplied from VDD can deliver the
@@ -201,3 +219,123 @@ part when it is built, and the rows named are listed in signoff/pending.
      - The flash3 datasheet states that D0 to D2 may show any word for a stated time after a
        crossing, and that clockless consumers take events from T1 to T7.
      - Not built yet. The statement goes into the flash3 datasheet and port table.
+
+4 Review of the Comparator and Slice
+------------------------------------
+
+The comparator departs from the letter of Sikmir Architecture, section 5.4: its regeneration is
+the loop of the starved first stage and the hysteresis sink, not a separate regenerative second
+stage, and its hysteresis is one-sided. Before sign-off a separate review, with no part in the
+design, read the requirements, the change and the extracted slices, and worked its cases in
+ngspice outside CI (2026-12-23). Its findings are CS3 to CS10 below. CS1 and CS2 were found by
+the design's own simulations before the review and led to the design that was reviewed. The
+figures are from those simulations unless a row names a signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS1
+     - The hysteresis switch sat at the comparison node X. Its gate, turning on as X fell,
+       injected charge that pushed X back up, and the comparator chattered for about 1 us after
+       a step from 0 to 7.5 IREF at ff, 85 C, 1.5 V (four edges of T; also at ff, -40 C, 1.5 V
+       and tt, 85 C, 1.5 V; schematic transient of slice 7).
+     - high
+     - The switch sits in the source of the hysteresis sink, so no switching gate faces X.
+     - A schematic transient at seven corner crossings gave one edge per step; the review's
+       323 steps on the extracted slices gave one edge each. Not in CI until the ramp and step
+       rows exist.
+   * - CS2
+     - The second stage was a starved Schmitt trigger fed back from the unstarved inverter after
+       it. At the trigger's own fold its output sat at that inverter's trip point, and the
+       supply next to a threshold reached 594 nA at ff, -40 C, 1.5 V with weaker loads, and
+       53 nA beyond the reference path with the loads first chosen.
+     - high
+     - The first stage's output switches the hysteresis sink, so the regenerating loop holds
+       starved stages only, and the trip point of the plain starved second stage lies between
+       the values of that output at the two folds (margins of at least 0.149 V and 0.203 V at
+       10 nA, review).
+     - Row slice_supply, with both thresholds located by bisection: at most 28.6 nA against
+       40 nA (signoff run of 2026-12-23).
+   * - CS3
+     - The comparator alone is slow for the step row. On the extracted slice 7 an instant step
+       of the input gate line from 0 to 7.5 IREF took 43.8 us, 25.1 us and 74.6 us to switch T
+       at tt, ss and ff, where the row allows 50 us for the gate line's slewing too. The largest
+       cause was 27.7 fF between X and the reference gate line, whose diode track ran beside
+       the output track in the mirror; the others are no upper clamp, about 200 fF on X, and
+       only 0.27 IREF of overdrive at ff, 1.5 V.
+     - high
+     - In part. Every mirror now has a rail track between its diode track and its outputs, which
+       took the coupling to 3.85 fF and the times to 28.6 us, 17.1 us and 46.3 us (same steps,
+       2026-12-23). Still open: an upper clamp on X (allowed by DR7) and less capacitance on X.
+     - Not built yet: the flash3 step row, pending.
+   * - CS4
+     - With the hysteresis removed, a ramp with 0.005 LSB rms noise updated every 1 us still gave
+       one edge per crossing at tt, ss and ff for k = 1 and 7 (also with 0.02 LSB). X, about
+       200 fF at about 350 Mohm, averages the noise over about 70 us, so the fault
+       hysteresis_removed cannot fail ramp_extra_edges as planned.
+     - high
+     - Needs a decision on the plan, because DR4 assumed that the noise reaches the comparator.
+       The slice fault comparator_no_hysteresis takes the gap to about 0 and fails
+       slice_hysteresis_low.
+     - brief:fault:hysteresis_removed stays pending.
+   * - CS5
+     - Ramp lag behind the DC threshold was 0.6 LSB to 0.8 LSB at 37.5 us/LSB, 0.07 LSB to
+       0.11 LSB at 600 us/LSB and 0.034 LSB or less at 2400 us/LSB, so a ramp within the plan's
+       0.05 LSB lag is about 38 ms of simulated time and does not fit the CI budget.
+     - medium
+     - The ramp's length is to be chosen from a timed run on extracted netlists; the README
+       projects the whole flash3 run and says that it does not fit.
+     - Not built yet: the ramp bench.
+   * - CS6
+     - The one-sided hysteresis puts the mean threshold about 0.05 LSB low in every comparator.
+       Slices 1 and 7 give 6 T1 / (T7 - T1) - 1 of -0.064 LSB to -0.073 LSB at 81 points,
+       which leaves about 0.03 LSB to 0.05 LSB of loop_offset's 0.25 LSB for the input stage
+       once its 0.06 LSB sigma over 40 samples is counted.
+     - medium
+     - Kept, and counted in the offset budget: the input stage must hold its own systematic
+       offset within 0.03 LSB, or the hysteresis is centred by a constant 0.05 IREF into X.
+     - Rows loop_offset and loop_offset_mc, pending.
+   * - CS7
+     - The reference units see a drain voltage of VDD less the trip point while their diode sees
+       about 0.2 V, so at ff, 85 C, 1.5 V slice 7 gives 7.235 IREF at 10 nA and 7.70 IREF at
+       1 nA; at 1 nA with mismatch T7 passed 8 IREF in 3 of 30 samples.
+     - low
+     - A gain error common to every k, which inl removes. Stretch rows at 1 nA and 50 nA show
+       it; a cascode or a diode held at the node's voltage would remove it.
+     - Stretch rows slice_threshold_error_1n (missed, 0.592 LSB at ff) and
+       slice_threshold_error_50n (0.153 LSB), signoff run of 2026-12-23.
+   * - CS8
+     - The down search starts at 8 IREF, which fails if the up threshold lies within the
+       hysteresis band of 8 IREF.
+     - low
+     - Not changed. The down search runs only after the up search has found its threshold at
+       or below 8 IREF, where the state at 8 IREF is the only one; a threshold beyond 8 IREF is
+       refused as no crossing. The review's readings of about zero hysteresis in 5 samples at
+       1 nA were not reproduced here.
+     - tests/slice_search.test, case slice_search-1.4 (up threshold at 7.95 IREF).
+   * - CS9
+     - A search step of 0.001 IREF is 1 pA at 1 nA, ngspice's default current tolerance, and the
+       hysteresis read at 1 nA scattered by 0.03 LSB between equal netlists.
+     - low
+     - The flash3 configuration sets abstol to 1e-15; the figures at 10 nA did not change.
+     - Signoff run of 2026-12-23.
+   * - CS10
+     - With no IREF (bias not started) and IIN = 0, the starved stages float and the output
+       inverter drew 264 nA per comparator at tt and 553 nA at ff, -40 C, 1.5 V, up to about
+       3.9 uA for seven during bias start-up.
+     - low
+     - Open: a weak leaker that defines the second stage, or a statement in the datasheet.
+     - Not built yet: the supply during the bias start-up bench.
+
+The cases that held in the review were the DC rows at 27 points for 1 nA, 10 nA and 50 nA on the
+extracted slices, the second stage at a rail in every DC state, the leakage at ff, 85 C, 1.5 V
+(0.62 nA at most for one device), the headroom at ss, -40 C, 1.0 V (X at 0.50 V to 0.58 V at the
+thresholds, the IIN pin at 0.477 V at 80 nA), 100 mismatch samples at tt (slice 7 sigma
+0.184 LSB, hysteresis never below 0.074 LSB), 30 samples at ss and ff, and 54 steps of an
+emulated bank of seven comparators without an extra edge or a wrong code.

@@ -242,13 +242,13 @@ test diode-last-drc {mirrors with a diode last in a row are clean in Magic's ful
 # ---------------------------------------------------------------- latch-up reach
 
 test reach-inside {a unit just inside the tap reach is drawn} -body {
-    sikmir::mirror n 24 5 {1 4} -name t_reach_in
+    sikmir::mirror n 23.5 5 {1 4} -name t_reach_in
     exists t_reach_in
 } -result 1
 
 test reach-past {a unit just past the tap reach is refused and leaves no cell} -body {
-    set caught [catch {sikmir::mirror n 24.5 5 {1 4} -name t_reach_out} message]
-    list $caught [string match {sikmir: W = 24.5 um leaves diffusion of row 1*from every tap*} $message] \
+    set caught [catch {sikmir::mirror n 24 5 {1 4} -name t_reach_out} message]
+    list $caught [string match {sikmir: W = 24 um leaves diffusion of row 1*from every tap*} $message] \
         [exists t_reach_out]
 } -result {1 1 0}
 

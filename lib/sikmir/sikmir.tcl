@@ -378,7 +378,13 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
     for {set k 1} {$k <= $outputs} {incr k} {
         lappend nets OUT$k
     }
-    set tracks [concat $nets [list $rail]]
+    # A rail track keeps the diode's gate line IN from the outputs, because
+    # an output node swings and would couple into the gate of every unit.
+    if {$outputs > 0} {
+        set tracks [concat [list IN $rail] [lrange $nets 1 end] [list $rail]]
+    } else {
+        set tracks [list IN $rail]
+    }
     set ntracks [llength $tracks]
 
     # rows of the interdigitated order, a dummy at both ends of each
@@ -449,7 +455,7 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
                 lappend lines "XD$devices $rail $rail $rail $rail $device w=$w l=$l"
                 continue
             }
-            via1 $dc [lindex $track_y $slot]
+            via1 $dc [lindex $track_y [expr {$slot == 0 ? 0 : $slot + 1}]]
             set strip_end [expr {$x0 + $l - 0.02}]
             incr devices
             lappend lines "XM$devices [lindex $nets $slot] IN $rail $rail $device w=$w l=$l"
@@ -512,11 +518,12 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
         rect metal1 [expr {$gate_x - 0.13}] $first [expr {$gate_x + 0.13}] $last
     }
 
-    # ports on the first row's tracks
+    # ports on the first row's tracks, the rail on its lowest
     set y0 [expr {-$track_top + $track_span}]
-    foreach net $tracks t [lsequence $ntracks] {
+    foreach net [concat $nets [list $rail]] index [lsequence [expr {$outputs + 2}]] {
+        set t [expr {$net eq $rail ? $ntracks - 1 : [lsearch -exact $tracks $net]}]
         set ty2 [expr {$y0 + $track_top - $t * $track_p}]
-        pin $net metal2 -0.5 [expr {$ty2 - $track_h}] 0.0 $ty2 [expr {$t + 1}]
+        pin $net metal2 -0.5 [expr {$ty2 - $track_h}] 0.0 $ty2 [expr {$index + 1}]
     }
 
     lappend lines ".ends $name"
@@ -529,6 +536,7 @@ proc sikmir::draw_mirror {type w l ratios name optionlist} {
     property sikmir_sensitive $option(-sensitive)
     property sikmir_dummies $dummies
     property sikmir_ports [concat $nets [list $rail]]
+    property sikmir_track_nets $tracks
     property sikmir_rail [list $rail -0.5 [expr {[lindex $join_x end] + 0.13}] {*}$rail_tracks]
     if {$type eq "p"} {
         well_cover
@@ -1196,10 +1204,12 @@ proc sikmir::landings {cell net} {
             # only where a column of its own net meets it.
             lassign [property sikmir_unit] w l
             set ports [property sikmir_ports]
+            set tracks [property sikmir_track_nets]
             set t [lsearch -exact $ports $net]
             set rail [expr {[llength $ports] - 1}]
-            set y0 [expr {-$track_top + [llength $ports] * $track_p}]
-            set y [snap [expr {$y0 + $track_top - $t * $track_p - $track_h / 2.0}]]
+            set track [expr {$t == $rail ? [llength $tracks] - 1 : [lsearch -exact $tracks $net]}]
+            set y0 [expr {-$track_top + [llength $tracks] * $track_p}]
+            set y [snap [expr {$y0 + $track_top - $track * $track_p - $track_h / 2.0}]]
             set pitch [expr {$l + $gap}]
             set into [expr {$cont_in + $cont_w / 2.0}]
             set last -1

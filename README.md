@@ -47,9 +47,9 @@ The library is the Tcl package `sikmir` in lib/sikmir/, loaded into Magic with `
 | `sikmir::assemble` | name, ports, blocks above and below `{instance cell nets}` | blocks placed on both sides of a channel and joined by metal2 lines and metal3 drops over the rings |
 | `sikmir::write_cell` | cell, folder | the cell and every cell below it as .mag, the cell as .gds, and the subcircuits of the whole hierarchy, children first, as .spice |
 
-Every unit of a mirror has the same orientation, with its source on the left and its drain on the right. The units of all outputs are interleaved along each row, so that each output's units are spread evenly, and a shorted dummy stands at both ends of every row. Source and drain columns of every unit run the full height of the track area below the row, and only the via to its own track differs from unit to unit. The gate is one metal1 strip above each row, joined to the drains of the diode units in its row and to the other rows at the left-hand side. Where a diode unit ends its row, the strip is carried over that unit's drain column. A mirror of several rows has a tap strip between rows and joins its tracks in metal1 at the right-hand side.
+Every unit of a mirror has the same orientation, with its source on the left and its drain on the right. The units of all outputs are interleaved along each row, so that each output's units are spread evenly, and a shorted dummy stands at both ends of every row. Source and drain columns of every unit run the full height of the track area below the row, and only the via to its own track differs from unit to unit. The diode's track IN is separated from the output tracks by a track of the rail, which the ring joins, so the swing of an output does not couple into the gate line of every unit. The gate is one metal1 strip above each row, joined to the drains of the diode units in its row and to the other rows at the left-hand side. Where a diode unit ends its row, the strip is carried over that unit's drain column. A mirror of several rows has a tap strip between rows and joins its tracks in metal1 at the right-hand side.
 
-Each cell records its parameters in Magic properties: sikmir_type, sikmir_ratios, sikmir_unit, sikmir_sensitive, sikmir_dummies (the centre of every dummy gate, in um), sikmir_rail and, once ringed, sikmir_ring. A bad parameter (a ratio of 0, L under 0.35 um or over 20 um, W under 0.42 um, a size off the 0.01 um grid, an unknown pattern or option) stops the procedure with a message that starts with `sikmir:`, and no cell is left behind. The same holds for a mirror that leaves some diffusion more than 15 um from the ring and the tap strips (latch-up rules LU.2 and LU.3). The widest unit accepted depends on the outputs and rows: with one row it is 24 um for an n 1:4 mirror of L = 5 um (tests/magic_sikmir.test, cases reach-inside and reach-past) and 20 um for an n mirror of seven outputs of L = 2 um (a Magic run outside CI on 2026-12-22, W in 0.5 um steps), and more rows bring a wider unit back within reach. The check keeps 0.5 um of the 15 um in reserve on each side, because Magic's full rules flagged units about 0.6 um narrower than the plain sum predicts.
+Each cell records its parameters in Magic properties: sikmir_type, sikmir_ratios, sikmir_unit, sikmir_sensitive, sikmir_dummies (the centre of every dummy gate, in um), sikmir_rail and, once ringed, sikmir_ring. A bad parameter (a ratio of 0, L under 0.35 um or over 20 um, W under 0.42 um, a size off the 0.01 um grid, an unknown pattern or option) stops the procedure with a message that starts with `sikmir:`, and no cell is left behind. The same holds for a mirror that leaves some diffusion more than 15 um from the ring and the tap strips (latch-up rules LU.2 and LU.3). The widest unit accepted depends on the outputs and rows: with one row it is 23.5 um for an n 1:4 mirror of L = 5 um (tests/magic_sikmir.test, cases reach-inside and reach-past) and 19.5 um for an n mirror of seven outputs of L = 2 um (a Magic run outside CI on 2026-12-23, W in 0.5 um steps), and more rows bring a wider unit back within reach. The check keeps 0.5 um of the 15 um in reserve on each side, because Magic's full rules flagged units about 0.6 um narrower than the plain sum predicts.
 
 ## 4 Unit Sizes
 
@@ -111,17 +111,17 @@ The slice rows run on the extracted netlists at tt, ss and ff, each over the tem
 | slice_supply | largest supply current less (k + 1) IREF, IIN from 0 to 8 IREF | at most 40 nA |
 | slice_sigma (stretch) | sigma of (up + down)/2 - 7 of slice 7 over 40 samples at tt | at most 0.218 LSB |
 
-The results of `signoff run signoff/flash3.toml` on 2026-12-22 are listed in the following table, each as the least and greatest value over the nine temperature and supply points of the corner.
+The results of `signoff run signoff/flash3.toml` on 2026-12-23 are listed in the following table, each as the least and greatest value over the nine temperature and supply points of the corner.
 
 | Corner | Threshold error | Hysteresis | Supply beyond (k + 1) IREF |
 |---|---|---|---|
 | tt | 0.056 LSB to 0.134 LSB (85 C, 1.5 V) | 0.0957 LSB to 0.1025 LSB | 22.0 nA to 24.7 nA |
-| ss | 0.055 LSB to 0.159 LSB (-40 C, 1.0 V) | 0.0938 LSB to 0.1025 LSB | 19.4 nA to 21.9 nA |
+| ss | 0.055 LSB to 0.159 LSB (-40 C, 1.0 V) | 0.0938 LSB to 0.1025 LSB | 19.4 nA to 22.1 nA |
 | ff | 0.054 LSB to 0.184 LSB (85 C, 1.5 V) | 0.0967 LSB to 0.1035 LSB | 24.8 nA to 28.6 nA |
 
-The threshold error is largest at k = 7 and grows with the supply there, from -0.045 LSB at 1.0 V to +0.104 LSB at 1.5 V at tt, 27 C (0.30 LSB/V, same run). The k reference units see a drain voltage of VDD less the comparator's trip point, while their diode sees its own gate voltage, and the p unit's current rises by about 5 % per volt of drain voltage (schematic simulation of one unit, 2026-12-22). That error is common to all k in proportion, a gain error that the endpoint fit of inl removes. At k = 1 the error is mostly the 0.05 LSB of the one-sided hysteresis. The areas from the same run are 239 um2 for the comparator, 4311 um2 for slice 1 and 6299 um2 for slice 7.
+The threshold error is largest at k = 7 and grows with the supply there, from -0.045 LSB at 1.0 V to +0.104 LSB at 1.5 V at tt, 27 C (0.30 LSB/V, same run). The k reference units see a drain voltage of VDD less the comparator's trip point, while their diode sees its own gate voltage, and the p unit's current rises by about 5 % per volt of drain voltage (schematic simulation of one unit, 2026-12-22). That error is common to all k in proportion, a gain error that the endpoint fit of inl removes. At k = 1 the error is mostly the 0.05 LSB of the one-sided hysteresis. The stretch rows slice_threshold_error_1n and slice_threshold_error_50n take the same figure at IREF = 1 nA and 50 nA at the three corners. At 1 nA the gain error grows, because the diode's drain voltage falls with the current, and the row misses at ff with 0.592 LSB (0.183 LSB at tt, 0.100 LSB at ss); at 50 nA the worst is 0.153 LSB at ss. The areas from the same run are 239 um2 for the comparator, 4519 um2 for slice 1 and 6536 um2 for slice 7.
 
-The Monte Carlo of slice 7 (40 fixed-seed samples at tt, signoff row slice_sigma) gave a threshold sigma of 0.170 LSB. The sizing script predicts 0.215 LSB for a slice with its own diodes, 7 sqrt(sigma_p^2 (1 + 1/7) + 2 sigma_n^2) with the unit sigmas of section 4, the input copy at 70 nA. The measurement is 20.9 % below the prediction, inside the 30 % tolerance of tests/signoff_slice_mc.test. The tolerance covers the scatter of a sigma over 40 samples (about 11 % for one standard error), and the p term, which is 80 % of the variance, is sized with the card's constant, which is 11.9 % conservative (section 4).
+The Monte Carlo of slice 7 (40 fixed-seed samples at tt, signoff row slice_sigma) gave a threshold sigma of 0.195 LSB (run of 2026-12-23). The sizing script predicts 0.215 LSB for a slice with its own diodes, 7 sqrt(sigma_p^2 (1 + 1/7) + 2 sigma_n^2) with the unit sigmas of section 4, the input copy at 70 nA. The measurement is 9.3 % below the prediction, inside the 30 % tolerance of tests/signoff_slice_mc.test. The same run before the mirrors got their shield track drew other samples and gave 0.170 LSB (20.9 % below). The tolerance covers the scatter of a sigma over 40 samples (about 11 % for one standard error), and the p term, which is 80 % of the variance, is sized with the card's constant, which is 11.9 % conservative (section 4).
 
 tests/slice_hand.test compares slice 7 at tt, 27 C, 1.2 V with a hand calculation from the currents of its parts, each held at the comparator's trip point (0.4355 V): 70.984 nA from the seven reference units, a hysteresis current of 1.0189 nA (a tenth of the bias unit's current), and an input copy ratio of 1.0043. By hand the up threshold is 7.0679 LSB and the down threshold 6.9665 LSB. The search gave 7.0659 LSB and 6.9683 LSB (`make test`, 2026-12-22), within the test's 0.02 LSB.
 
@@ -137,7 +137,21 @@ The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and 
 | whole `.ci/run` | 43 s | 60 s |
 | `make mismatch` (outside CI, one core, earlier step) | 223 s | |
 
-The prims run stays well within its 2 minutes. flash3, frontend and bias are not built yet, so their shares are not measured.
+The prims run stays well within its 2 minutes. frontend and bias are not built yet, so their shares are not measured.
+
+The flash3 sign-off of this step (the three cells, 67 runs of the slice bench and one fault) took 25 s on all 8 cores and 44 s held to 2 cores (2026-12-22). One run of the slice bench takes 1.7 s on one thread: 360 DC points of two slices of 72 devices in all, after 0.24 s of loading the models. Three DC sweeps of 321 points with 1, 4 and 8 copies of slice 7 took 0.51 s, 1.47 s and 2.83 s, so a DC point costs about linearly more with the size of the circuit, and the bench's points, each a fresh start of a sweep near a fold, cost about nine times an easy one. The whole flash3 configuration is projected from these in the following table, for about 330 devices, a dc run of about 850 points (one coarse sweep each way and bisection of seven thresholds each way), and the ramp at about 9 ms per simulated microsecond (Design Review of the Architecture, section 3).
+
+| Part of the flash3 sign-off | Runs | One run, one thread | On 2 cores |
+|---|---|---|---|
+| slice rows (measured) | 67 | 1.3 s | 0.7 min |
+| dc bench: inl grid, inl_mc, the iref points of the model row | 73 | about 20 s | about 12 min |
+| ramp bench, lag under 0.05 LSB: about 11 ms of ramp per run | 3 | about 100 s | about 2.5 min |
+| step and loop benches, behavioural model | about 20 | 2 s to 20 s | about 1 min |
+| DRC, LVS and extraction of the ADC | | | about 1 min |
+| faults: bit 4 with three units (the 27 points of inl), hysteresis removed (ramp and dc), input short, spacing, slice | | | about 7.5 min |
+| total | | | about 25 min |
+
+The projection does not fit the 22 minutes of flash3 on 2 cores. Its two large parts are the dc runs and the fault that reruns inl, so the dc bench of the whole ADC must take fewer points than the slice bench's search does for each threshold (for example one shared coarse sweep each way, a bisection stop at 0.002 IREF and approach sweeps of fewer steps), and its run time must be measured before the ramp and step benches are sized.
 
 ## 7 Repository
 
