@@ -145,9 +145,10 @@ not exist at this step of the work.
      - 9
      - In part. The README records the run times of .ci/run on a clean clone held to 2 cores,
        and the prims sign-off against its 2 minutes. The flash3 sign-off of this step (the slice
-       bench with coarse sweep and bisection at 27 points and 40 samples) takes 44 s on 2 cores,
-       and the README projects the whole flash3 configuration from it. Not built yet: the whole
-       flash3, frontend and bias runs.
+       bench with coarse sweep and bisection at 27 points and 40 samples) takes 65 s on 2 cores,
+       and the README projects the whole flash3 configuration from it at about 39 minutes
+       against its 22, which does not fit (section 4, CS5). Not built yet: the whole flash3,
+       frontend and bias runs.
 
 2 Checks Without a Fault
 ------------------------
@@ -289,8 +290,8 @@ figures are from those simulations unless a row names a signoff run.
        0.11 LSB at 600 us/LSB and 0.034 LSB or less at 2400 us/LSB, so a ramp within the plan's
        0.05 LSB lag is about 38 ms of simulated time and does not fit the CI budget.
      - medium
-     - The ramp's length is to be chosen from a timed run on extracted netlists; the README
-       projects the whole flash3 run and says that it does not fit.
+     - The ramp's length is to be chosen from a timed run on extracted netlists. The README
+       projects the whole flash3 run at about 39 minutes on 2 cores against 22, and says so.
      - Not built yet: the ramp bench.
    * - CS6
      - The one-sided hysteresis puts the mean threshold about 0.05 LSB low in every comparator.

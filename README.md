@@ -21,7 +21,7 @@ Two commands do all set-up on a fresh machine with the tools below.
 
 `make mismatch` reruns the fixed-seed Monte Carlo that writes tools/mismatch_constants.tcl. It is kept out of `make` because it takes about 4 minutes, and its output is committed. `.ci/run` installs what is missing, runs both commands and ends with a line `N passed, N failed`.
 
-The build uses Magic 8.3, xschem 3.4, ngspice, netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`.
+The build uses Magic 8.3, xschem 3.4, ngspice, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under `$PDK_ROOT`.
 
 ## 2 Sign-off
 
@@ -123,35 +123,38 @@ The threshold error is largest at k = 7 and grows with the supply there, from -0
 
 The Monte Carlo of slice 7 (40 fixed-seed samples at tt, signoff row slice_sigma) gave a threshold sigma of 0.195 LSB (run of 2026-12-23). The sizing script predicts 0.215 LSB for a slice with its own diodes, 7 sqrt(sigma_p^2 (1 + 1/7) + 2 sigma_n^2) with the unit sigmas of section 4, the input copy at 70 nA. The measurement is 9.3 % below the prediction, inside the 30 % tolerance of tests/signoff_slice_mc.test. The same run before the mirrors got their shield track drew other samples and gave 0.170 LSB (20.9 % below). The tolerance covers the scatter of a sigma over 40 samples (about 11 % for one standard error), and the p term, which is 80 % of the variance, is sized with the card's constant, which is 11.9 % conservative (section 4).
 
-tests/slice_hand.test compares slice 7 at tt, 27 C, 1.2 V with a hand calculation from the currents of its parts, each held at the comparator's trip point (0.4355 V): 70.984 nA from the seven reference units, a hysteresis current of 1.0189 nA (a tenth of the bias unit's current), and an input copy ratio of 1.0043. By hand the up threshold is 7.0679 LSB and the down threshold 6.9665 LSB. The search gave 7.0659 LSB and 6.9683 LSB (`make test`, 2026-12-22), within the test's 0.02 LSB.
+Three points stay open for the whole ADC (doc/design_review.rst, section 4). The comparator alone takes up to 46.3 us at ff to switch after an instant step of the input from 0 to 7.5 IREF on the extracted slice 7, too slow for the 50 us step row with the gate line's slewing, so the comparison node still needs its upper clamp and less capacitance. A ramp with the planned noise does not make a comparator without hysteresis chatter, because the comparison node averages the noise over about 70 us. With no IREF, while the bias starts, the starved stages float and the output inverter can draw a few hundred nanoamperes.
+
+tests/slice_hand.test compares slice 7 at tt, 27 C, 1.2 V with a hand calculation from the currents of its parts, each held at the comparator's trip point (0.4355 V): 70.984 nA from the seven reference units, a hysteresis current of 1.0189 nA (a tenth of the bias unit's current), and an input copy ratio of 1.0043. By hand the up threshold is 7.0679 LSB and the down threshold 6.9665 LSB. The search gave 7.0659 LSB and 6.9683 LSB (`make test`, 2026-12-23), within the test's 0.02 LSB.
 
 ## 6 Run Times
 
-The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with ../shared beside it and an empty HOME on 2026-12-22 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`. They include the 22 sweep cells.
+The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with ../shared beside it and an empty HOME on 2026-12-23 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`.
 
 | Run | 8 cores | 2 cores |
 |---|---|---|
-| `make` from a clean clone | 11 s | 12 s |
-| `make test` (tcltest suites and the prims sign-off) | 32 s | 48 s |
-| `signoff run signoff/prims.toml` alone | 17 s | 20 s |
-| whole `.ci/run` | 43 s | 60 s |
+| `make` from a clean clone | 19 s | 15 s |
+| `make test` (tcltest suites and both sign-offs) | 83 s | 123 s |
+| `signoff run signoff/prims.toml` alone | 22 s | 27 s |
+| `signoff run signoff/flash3.toml` alone | 21 s | 65 s |
+| whole `.ci/run` | 102 s | 138 s |
 | `make mismatch` (outside CI, one core, earlier step) | 223 s | |
 
 The prims run stays well within its 2 minutes. frontend and bias are not built yet, so their shares are not measured.
 
-The flash3 sign-off of this step (the three cells, 67 runs of the slice bench and one fault) took 25 s on all 8 cores and 44 s held to 2 cores (2026-12-22). One run of the slice bench takes 1.7 s on one thread: 360 DC points of two slices of 72 devices in all, after 0.24 s of loading the models. Three DC sweeps of 321 points with 1, 4 and 8 copies of slice 7 took 0.51 s, 1.47 s and 2.83 s, so a DC point costs about linearly more with the size of the circuit, and the bench's points, each a fresh start of a sweep near a fold, cost about nine times an easy one. The whole flash3 configuration is projected from these in the following table, for about 330 devices, a dc run of about 850 points (one coarse sweep each way and bisection of seven thresholds each way), and the ramp at about 9 ms per simulated microsecond (Design Review of the Architecture, section 3).
+The flash3 sign-off of this step (the three cells, 73 runs of the slice bench and one fault) took 21 s on all 8 cores and 65 s held to 2 cores (table above). One run of the slice bench takes 1.7 s on one thread: 360 DC points of two slices of 72 devices in all, after 0.24 s of loading the models. Three DC sweeps of 321 points with 1, 4 and 8 copies of slice 7 took 0.51 s, 1.47 s and 2.83 s, so a DC point costs about linearly more with the size of the circuit, and the bench's points, each a fresh start of a sweep near a fold, cost about nine times an easy one. The whole flash3 configuration is projected from these in the following table, for about 330 devices, a dc run of about 850 points (one coarse sweep each way and bisection of seven thresholds each way), and the ramp at about 9 ms per simulated microsecond (Design Review of the Architecture, section 3).
 
 | Part of the flash3 sign-off | Runs | One run, one thread | On 2 cores |
 |---|---|---|---|
-| slice rows (measured) | 67 | 1.3 s | 0.7 min |
+| slice rows and the slice fault (measured) | 73 and 27 | 1.3 s | 1.1 min |
 | dc bench: inl grid, inl_mc, the iref points of the model row | 73 | about 20 s | about 12 min |
-| ramp bench, lag under 0.05 LSB: about 11 ms of ramp per run | 3 | about 100 s | about 2.5 min |
+| ramp bench, lag under 0.05 LSB: about 38 ms of ramp per run (design review, CS5) | 3 | about 340 s | about 8.5 min |
 | step and loop benches, behavioural model | about 20 | 2 s to 20 s | about 1 min |
 | DRC, LVS and extraction of the ADC | | | about 1 min |
-| faults: bit 4 with three units (the 27 points of inl), hysteresis removed (ramp and dc), input short, spacing, slice | | | about 7.5 min |
-| total | | | about 25 min |
+| faults: bit 4 with three units (the 27 points of inl), hysteresis removed (3 ramps and 3 dc runs), input short, spacing | | | about 15 min |
+| total | | | about 39 min |
 
-The projection does not fit the 22 minutes of flash3 on 2 cores. Its two large parts are the dc runs and the fault that reruns inl, so the dc bench of the whole ADC must take fewer points than the slice bench's search does for each threshold (for example one shared coarse sweep each way, a bisection stop at 0.002 IREF and approach sweeps of fewer steps), and its run time must be measured before the ramp and step benches are sized.
+The projection does not fit the 22 minutes of flash3 on 2 cores, by more than half again. Its large parts are the dc runs, the ramps and the two faults that rerun them. The dc bench of the whole ADC must take fewer points than the slice bench's search does for each threshold (for example one shared coarse sweep each way, a bisection stop at 0.002 IREF and approach sweeps of fewer steps), and the ramp cannot be as slow as the plan's lag of 0.05 LSB asks while the comparison node swings unclamped (design review, CS3 and CS5). Both are to be measured on extracted netlists before those benches are sized.
 
 ## 7 Repository
 
