@@ -32,7 +32,7 @@ The configurations of this step are listed in the following table. The sweep cel
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
 | prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
-| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, slice_sigma (stretch), fault comparator_no_hysteresis | OPEN: the rows of the whole ADC, its input loop and its encoder wait for those parts |
+| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply; stretch rows slice_sigma, slice_threshold_error_1n and slice_threshold_error_50n; fault comparator_no_hysteresis | OPEN: the rows of the whole ADC, its input loop and its encoder wait for those parts |
 
 ## 3 Library
 
@@ -129,7 +129,7 @@ tests/slice_hand.test compares slice 7 at tt, 27 C, 1.2 V with a hand calculatio
 
 ## 6 Run Times
 
-The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with ../shared beside it and an empty HOME on 2026-12-23 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`.
+The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on a clean clone with the locked specification beside it and an empty HOME on 2026-12-23 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`.
 
 | Run | 8 cores | 2 cores |
 |---|---|---|
