@@ -27,7 +27,8 @@ build/sizing/units.tcl: tools/sizing.tcl tools/mismatch_constants.tcl
 prims: build/sizing/units.tcl
 	rm -rf build/prims
 	$(MAGIC) layout/prims.tcl < /dev/null
-	test -s build/prims/prims_nmirror_1_4.gds -a -s build/prims/prims_pmirror_ref7.gds
+	test -s build/prims/prims_nmirror_1_4.gds -a -s build/prims/prims_pmirror_ref7.gds \
+	     -a -s build/prims/prims_pdense_ref7.gds
 	test $$(ls build/prims/prims_sweep_*.gds | wc -l) -eq $$(grep -c '^prims_sweep_' layout/prims_sweep.table)
 
 flash3: build/sizing/units.tcl
@@ -36,7 +37,7 @@ flash3: build/sizing/units.tcl
 	test -s build/flash3/flash3_comparator.gds -a -s build/flash3/flash3_slice_1.gds -a -s build/flash3/flash3_slice_7.gds
 	test -s build/flash3/flash3_input_diode.gds -a -s build/flash3/flash3_input_copies.gds \
 	     -a -s build/flash3/flash3_input_driver.gds -a -s build/flash3/flash3_input.gds
-	test -s build/flash3/flash3_encoder.gds
+	test -s build/flash3/flash3_encoder.gds -a -s build/flash3/flash3_reference.gds
 
 benches: build/benches/mirrors.spice build/benches/slice.spice build/benches/input_dc.spice \
          build/benches/input_step.spice build/benches/input_loop.spice build/benches/enc.spice
@@ -44,7 +45,8 @@ benches: build/benches/mirrors.spice build/benches/slice.spice build/benches/inp
 schematics: build/schematics/flash3_comparator.spice build/schematics/flash3_slice_1.spice \
             build/schematics/flash3_slice_7.spice build/schematics/flash3_input_diode.spice \
             build/schematics/flash3_input_copies.spice build/schematics/flash3_input_driver.spice \
-            build/schematics/flash3_input.spice build/schematics/flash3_encoder.spice
+            build/schematics/flash3_input.spice build/schematics/flash3_encoder.spice \
+            build/schematics/flash3_reference.spice
 
 build/benches/%.spice: benches/%.sch $(wildcard cells/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem

@@ -116,6 +116,79 @@ N 760 270 760 250 {lab=pmir_out7}
 C {devices/lab_pin.sym} 760 250 1 0 {name=p106 sig_type=std_logic lab=pmir_out7}
 N 760 330 760 350 {lab=pmir_copy}
 C {devices/lab_pin.sym} 760 350 3 0 {name=p108 sig_type=std_logic lab=pmir_copy}
+C {devices/ammeter.sym} -560 940 0 0 {name=Vpden_iin savecurrent=false}
+N -560 910 -560 890 {lab=pden_in}
+C {devices/lab_pin.sym} -560 890 1 0 {name=p1038 sig_type=std_logic lab=pden_in}
+N -560 970 -560 990 {lab=pden_feed}
+C {devices/lab_pin.sym} -560 990 3 0 {name=p1040 sig_type=std_logic lab=pden_feed}
+C {devices/isource.sym} -560 1080 0 0 {name=Ipden value=10n}
+N -560 1050 -560 1030 {lab=pden_feed}
+C {devices/lab_pin.sym} -560 1030 1 0 {name=p1043 sig_type=std_logic lab=pden_feed}
+N -560 1110 -560 1130 {lab=GND}
+C {devices/gnd.sym} -560 1130 0 0 {name=l1045 lab=GND}
+C {prims_pdense_ref7.sym} -300 1000 0 0 {name=x3}
+N -400 930 -420 930 {lab=pden_in}
+C {devices/lab_pin.sym} -420 930 0 0 {name=p1048 sig_type=std_logic lab=pden_in}
+N -200 930 -180 930 {lab=pden_out1}
+C {devices/lab_pin.sym} -180 930 2 0 {name=p1050 sig_type=std_logic lab=pden_out1}
+N -200 950 -180 950 {lab=pden_out2}
+C {devices/lab_pin.sym} -180 950 2 0 {name=p1052 sig_type=std_logic lab=pden_out2}
+N -200 970 -180 970 {lab=pden_out3}
+C {devices/lab_pin.sym} -180 970 2 0 {name=p1054 sig_type=std_logic lab=pden_out3}
+N -200 990 -180 990 {lab=pden_out4}
+C {devices/lab_pin.sym} -180 990 2 0 {name=p1056 sig_type=std_logic lab=pden_out4}
+N -200 1010 -180 1010 {lab=pden_out5}
+C {devices/lab_pin.sym} -180 1010 2 0 {name=p1058 sig_type=std_logic lab=pden_out5}
+N -200 1030 -180 1030 {lab=pden_out6}
+C {devices/lab_pin.sym} -180 1030 2 0 {name=p1060 sig_type=std_logic lab=pden_out6}
+N -200 1050 -180 1050 {lab=pden_out7}
+C {devices/lab_pin.sym} -180 1050 2 0 {name=p1062 sig_type=std_logic lab=pden_out7}
+N -300 880 -300 860 {lab=VDD}
+C {devices/lab_pin.sym} -300 860 1 0 {name=p1064 sig_type=std_logic lab=VDD}
+C {devices/vcvs.sym} -20 1200 0 0 {name=Epden value=1}
+N -20 1170 -20 1150 {lab=pden_copy}
+C {devices/lab_pin.sym} -20 1150 1 0 {name=p1067 sig_type=std_logic lab=pden_copy}
+N -20 1230 -20 1250 {lab=GND}
+C {devices/gnd.sym} -20 1250 0 0 {name=l1069 lab=GND}
+N -60 1180 -80 1180 {lab=pden_in}
+C {devices/lab_pin.sym} -80 1180 0 0 {name=p1071 sig_type=std_logic lab=pden_in}
+N -60 1220 -80 1220 {lab=GND}
+C {devices/gnd.sym} -80 1220 0 0 {name=l1073 lab=GND}
+C {devices/ammeter.sym} 100 1000 0 0 {name=Vpden_iout1 savecurrent=false}
+N 100 970 100 950 {lab=pden_out1}
+C {devices/lab_pin.sym} 100 950 1 0 {name=p1076 sig_type=std_logic lab=pden_out1}
+N 100 1030 100 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 100 1050 3 0 {name=p1078 sig_type=std_logic lab=pden_copy}
+C {devices/ammeter.sym} 210 1000 0 0 {name=Vpden_iout2 savecurrent=false}
+N 210 970 210 950 {lab=pden_out2}
+C {devices/lab_pin.sym} 210 950 1 0 {name=p1081 sig_type=std_logic lab=pden_out2}
+N 210 1030 210 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 210 1050 3 0 {name=p1083 sig_type=std_logic lab=pden_copy}
+C {devices/ammeter.sym} 320 1000 0 0 {name=Vpden_iout3 savecurrent=false}
+N 320 970 320 950 {lab=pden_out3}
+C {devices/lab_pin.sym} 320 950 1 0 {name=p1086 sig_type=std_logic lab=pden_out3}
+N 320 1030 320 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 320 1050 3 0 {name=p1088 sig_type=std_logic lab=pden_copy}
+C {devices/ammeter.sym} 430 1000 0 0 {name=Vpden_iout4 savecurrent=false}
+N 430 970 430 950 {lab=pden_out4}
+C {devices/lab_pin.sym} 430 950 1 0 {name=p1091 sig_type=std_logic lab=pden_out4}
+N 430 1030 430 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 430 1050 3 0 {name=p1093 sig_type=std_logic lab=pden_copy}
+C {devices/ammeter.sym} 540 1000 0 0 {name=Vpden_iout5 savecurrent=false}
+N 540 970 540 950 {lab=pden_out5}
+C {devices/lab_pin.sym} 540 950 1 0 {name=p1096 sig_type=std_logic lab=pden_out5}
+N 540 1030 540 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 540 1050 3 0 {name=p1098 sig_type=std_logic lab=pden_copy}
+C {devices/ammeter.sym} 650 1000 0 0 {name=Vpden_iout6 savecurrent=false}
+N 650 970 650 950 {lab=pden_out6}
+C {devices/lab_pin.sym} 650 950 1 0 {name=p1101 sig_type=std_logic lab=pden_out6}
+N 650 1030 650 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 650 1050 3 0 {name=p1103 sig_type=std_logic lab=pden_copy}
+C {devices/ammeter.sym} 760 1000 0 0 {name=Vpden_iout7 savecurrent=false}
+N 760 970 760 950 {lab=pden_out7}
+C {devices/lab_pin.sym} 760 950 1 0 {name=p1106 sig_type=std_logic lab=pden_out7}
+N 760 1030 760 1050 {lab=pden_copy}
+C {devices/lab_pin.sym} 760 1050 3 0 {name=p1108 sig_type=std_logic lab=pden_copy}
 C {devices/code_shown.sym} 260 -420 0 0 {name=s1 only_toplevel=false value=".param vdd=1.2
 .control
 set num_threads=1
@@ -131,6 +204,14 @@ let pmir_iout4 = i(Vpmir_iout4)
 let pmir_iout5 = i(Vpmir_iout5)
 let pmir_iout6 = i(Vpmir_iout6)
 let pmir_iout7 = i(Vpmir_iout7)
+let pden_iin = i(Vpden_iin)
+let pden_iout1 = i(Vpden_iout1)
+let pden_iout2 = i(Vpden_iout2)
+let pden_iout3 = i(Vpden_iout3)
+let pden_iout4 = i(Vpden_iout4)
+let pden_iout5 = i(Vpden_iout5)
+let pden_iout6 = i(Vpden_iout6)
+let pden_iout7 = i(Vpden_iout7)
 print nmir_iin
 print nmir_iout1
 print pmir_iin
@@ -141,4 +222,12 @@ print pmir_iout4
 print pmir_iout5
 print pmir_iout6
 print pmir_iout7
+print pden_iin
+print pden_iout1
+print pden_iout2
+print pden_iout3
+print pden_iout4
+print pden_iout5
+print pden_iout6
+print pden_iout7
 .endc"}

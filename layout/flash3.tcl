@@ -1,5 +1,5 @@
 # ============================================================================
-# flash3.tcl  Comparator, slices, input stage and encoder of the flash ADC
+# flash3.tcl  Parts of the flash ADC: comparator to reference array
 # ============================================================================
 
 lappend auto_path [file join [pwd] lib]
@@ -150,6 +150,37 @@ proc flash3_slice {k} {
     puts "flash3: $name with reference rows $ref_rows, input rows $in_rows, hysteresis rows $hyst_rows;\
         above the channel $top, below it $bottom"
     return $name
+}
+
+# ---------------------------------------------------------------- reference array
+
+# The dense mirror in the row count of least ringed area. Output k sources
+# k IREF into comparison node k, and OUT8 feeds the hysteresis diode. Too many rows put
+# the middle row beyond the latch-up reach of the ring, and the generator
+# refuses them.
+proc flash3_reference {} {
+    global sizing
+    set ratios {1 1 2 3 4 5 6 7 1}
+    set best ""
+    for {set rows 2} {$rows <= 8} {incr rows} {
+        if {[catch {sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) $ratios -name flash3_trial -rows $rows}]} {
+            continue
+        }
+        sikmir::guard_ring flash3_trial
+        lassign [bounds_size flash3_trial] width height
+        sikmir::drop_cell flash3_trial
+        if {$best eq "" || $width * $height < $best - 1e-6} {
+            set best [expr {$width * $height}]
+            set chosen $rows
+        }
+    }
+    if {$best eq ""} {
+        error "no row count gives a reference array"
+    }
+    sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) $ratios -name flash3_reference -rows $chosen -sensitive 1
+    sikmir::guard_ring flash3_reference
+    puts [format "flash3: flash3_reference in %d rows, %.0f um2" $chosen $best]
+    return flash3_reference
 }
 
 # ---------------------------------------------------------------- input stage
@@ -341,6 +372,8 @@ if {[catch {
     }
     flash3_encoder
     sikmir::write_cell flash3_encoder $out
+    flash3_reference
+    sikmir::write_cell flash3_reference $out
 } message]} {
     puts stderr "flash3: $message"
     exit 1

@@ -31,6 +31,13 @@ if {[catch {
     sikmir::guard_ring prims_pmirror_ref7
     sikmir::write_cell prims_pmirror_ref7 $out
 
+    # ---------------------------------------------------------------- dense reference mirror
+
+    sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) {1 1 2 3 4 5 6 7} \
+        -name prims_pdense_ref7 -rows 6 -sensitive 1
+    sikmir::guard_ring prims_pdense_ref7
+    sikmir::write_cell prims_pdense_ref7 $out
+
     # ---------------------------------------------------------------- mirror sweep
 
     set in [open $sweep]

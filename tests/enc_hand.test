@@ -1,5 +1,5 @@
 # ============================================================================
-# enc_hand.test  Encoder leakage from a count of off devices
+# enc_hand.test  Encoder leakage and settling by hand
 # ============================================================================
 
 package require tcltest 2.5
@@ -329,6 +329,142 @@ test enc_hand-1.9 {a missing netlist fails} -body {
 
 test enc_hand-2.1 {generated encoder: worst-word leakage within a factor of two of the off-device count} -body {
     agree [hand_and_supply $generated]
+} -result ok
+
+# ---------------------------------------------------------------- settling by hand
+
+# The step from code 4 to code 3 at ss, -40 C, 1.0 V: T4 falls over 250 ns
+# from 100 ns. Vote 4 turns NC4 high through two pfets in series, X2 falls
+# through two nfets in series, and D0 rises through one pfet. The hand figure
+# is the ramp's time to the DC trip point of D0, plus C VDD/2 / I for the
+# first two stages, with the gate capacitance Cox W L of their fan-out. The
+# kit's model cards give the 1.8 V devices an oxide of 4.148 nm (n) and
+# 4.23 nm (p), so Cox is taken as 8.2 fF/um2. Wiring, junctions and the
+# slope of the input are left out.
+
+variable cox      8.2e-3
+variable settle_low  0.67
+variable settle_high 1.5
+
+# Gates on net, as {n count p count}
+proc fanout {devices net} {
+    set count [dict create n 0 p 0]
+    foreach device $devices {
+        if {[lindex $device 2] eq $net} {
+            dict incr count [lindex $device 0]
+        }
+    }
+    return $count
+}
+
+# Every device of the netlist has the encoder's sizes
+proc check_sizes {text} {
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^X\S+.*\s(sky130_fd_pr__([np])fet_01v8_lvt)\s+w=(\S+)\s+l=(\S+)} $line -> model type w l]} {
+            continue
+        }
+        set want [expr {$type eq "n" ? {0.42 0.35} : {0.42 2}}]
+        if {abs($w - [lindex $want 0]) > 1e-6 || abs($l - [lindex $want 1]) > 1e-6} {
+            error "device of W $w L $l in: $line"
+        }
+    }
+}
+
+proc chain_point {netlist} {
+    set text "* encoder step 4 to 3 at ss, -40 C, 1.0 V\n[header ss -40 1.0][includes [list $netlist]]"
+    append text {
+Vdd vdd 0 1.0
+Vt1 t1 0 1.0
+Vt2 t2 0 1.0
+Vt3 t3 0 1.0
+Vt4 t4 0 PWL(0 1.0 100n 1.0 350n 0)
+Vt5 t5 0 0
+Vt6 t6 0 0
+Vt7 t7 0 0
+x1 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 vdd 0 flash3_encoder
+Vn dn 0 0.5
+Vgn gn 0 1.0
+XMn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+Vp dp 0 0.5
+XMp dp 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+.control
+op
+let i_n = -i(Vn)
+let i_p = i(Vp)
+print i_n i_p
+dc Vt4 1.0 0 -0.001
+meas dc v_trip when v(d0)=0.5
+tran 0.5n 1u
+meas tran t_d0 when v(d0)=0.5 cross=1
+.endc
+.end
+}
+    return [values [run_deck chain $text] {i_n i_p v_trip t_d0}]
+}
+
+# Hand delay in s from the edge's start to D0 at VDD/2
+proc chain_hand {point nc4 x2} {
+    variable cox
+    set vdd 1.0
+    set area_n [expr {0.42 * 0.35e-12}]
+    set area_p [expr {0.42 * 2e-12}]
+    set ramp [expr {($vdd - [dict get $point v_trip]) / $vdd * 250e-9}]
+    set c_nc4 [expr {$cox * ([dict get $nc4 n] * $area_n + [dict get $nc4 p] * $area_p)}]
+    set c_x2 [expr {$cox * ([dict get $x2 n] * $area_n + [dict get $x2 p] * $area_p)}]
+    set rise [expr {$c_nc4 * $vdd / 2 / ([dict get $point i_p] / 2)}]
+    set fall [expr {$c_x2 * $vdd / 2 / ([dict get $point i_n] / 2)}]
+    return [dict create ramp $ramp rise $rise fall $fall total [expr {$ramp + $rise + $fall}]]
+}
+
+proc settle_agree {hand simulated} {
+    variable settle_low
+    variable settle_high
+    set ratio [expr {double($simulated) / $hand}]
+    if {$ratio < $settle_low || $ratio > $settle_high} {
+        return [format "simulated over hand %.3f" $ratio]
+    }
+    return ok
+}
+
+test enc_hand-3.1 {the hand delay of known currents and loads} -body {
+    set hand [chain_hand {i_n 20e-6 i_p 0.8e-6 v_trip 0.5} {n 1 p 1} {n 1 p 1}]
+    lmap key {ramp rise fall} {format %.2f [expr {[dict get $hand $key] * 1e9}]}
+} -result {125.00 10.12 0.40}
+
+test enc_hand-3.2 {fan-out counts each gate on the net by type} -body {
+    fanout {{n A X VSS} {p A X VDD} {n B A VSS} {p B A VDD} {p C A VDD}} A
+} -result {n 1 p 2}
+
+test enc_hand-3.3 {hand and simulation just inside 0.67 and 1.5} -body {
+    list [settle_agree 100e-9 67.1e-9] [settle_agree 100e-9 149.9e-9]
+} -result {ok ok}
+
+test enc_hand-3.4 {just past 0.67 and 1.5 is caught} -body {
+    list [settle_agree 100e-9 66.9e-9] [settle_agree 100e-9 150.1e-9]
+} -result {{simulated over hand 0.669} {simulated over hand 1.501}}
+
+test enc_hand-3.5 {a device of another size is refused} -body {
+    list [catch {check_sizes "XM1 a b c d sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35"} message] $message
+} -result {1 {device of W 0.42 L 0.35 in: XM1 a b c d sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35}}
+
+test enc_hand-3.6 {a measurement missing from the log fails} -body {
+    list [catch {values "i_n = 1e-5\ni_p = 8e-7\nv_trip = 0.43\n" {i_n i_p v_trip t_d0}} message] $message
+} -result {1 {ngspice printed no number for t_d0}}
+
+test enc_hand-3.7 {generated encoder: step 4 to 3 at ss within 0.67 to 1.5 of the hand delay} -body {
+    set text [read_text $generated]
+    check_sizes $text
+    set devices [flatten [subcircuits $text] flash3_encoder]
+    set nc4 [fanout $devices NC4]
+    set x2 [fanout $devices X2]
+    set point [chain_point $generated]
+    set hand [chain_hand $point $nc4 $x2]
+    set simulated [expr {[dict get $point t_d0] - 100e-9}]
+    puts [format "enc_hand: step 4 to 3 at ss, -40 C, 1.0 V: ramp to %.3f V %.1f ns + NC4 rise %.1f ns (%d n, %d p gates, two pfets of %.3f uA) + X2 fall %.2f ns = %.1f ns by hand, D0 at %.1f ns simulated" \
+        [dict get $point v_trip] [expr {[dict get $hand ramp] * 1e9}] [expr {[dict get $hand rise] * 1e9}] \
+        [dict get $nc4 n] [dict get $nc4 p] [expr {[dict get $point i_p] * 1e6}] [expr {[dict get $hand fall] * 1e9}] \
+        [expr {[dict get $hand total] * 1e9}] [expr {$simulated * 1e9}]]
+    settle_agree [dict get $hand total] $simulated
 } -result ok
 
 cleanupTests

@@ -631,6 +631,96 @@ test gate-off-unchanged {-gate 0 draws exactly the default mirror, as mirror-n14
         [count_drain t_gate_off_zero OUT1] [property sikmir_track_nets] [catch {property sikmir_gate} none] $none
 } -result {1 1 {.subckt CELL IN OUT1 VSS} 9 1 4 {IN VSS OUT1 VSS} 0 {}}
 
+# ---------------------------------------------------------------- dense mirror
+
+test dense-devices {reference array in six rows: k units on output k, dummies on the rail} -body {
+    sikmir::dense_mirror p 2.5 19.5 {1 1 2 3 4 5 6 7} -name t_dense -rows 6
+    set counts {}
+    foreach net {IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7} {
+        lappend counts [count_drain t_dense $net]
+    }
+    list $counts [llength [lsearch -all -glob [netlist t_dense] {XD* VDD VDD VDD VDD *}]] \
+        [lindex [netlist t_dense] 0]
+} -result {{1 1 2 3 4 5 6 7} 27 {.subckt t_dense IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD}}
+
+test dense-units {active units have the unit's size and share the gate line} -body {
+    set bad {}
+    foreach device [devices t_dense] {
+        lassign $device name d g s b model w l
+        if {[string match M* $name] && ($g ne "IN" || $s ne "VDD" || $b ne "VDD" || $w != 2.5 || $l != 19.5)} {
+            lappend bad $name
+        }
+    }
+    set bad
+} -result {}
+
+test dense-dummies {a short dummy ends every unit row, and a narrow row lies below and above} -body {
+    load t_dense
+    set ys {}
+    foreach dummy [property sikmir_dummies] {
+        dict incr ys [format %.3f [lindex $dummy 1]]
+    }
+    lsort -integer [dict values $ys]
+} -result {2 2 2 2 2 3 7 7}
+
+test dense-drc {ringed dense mirrors are clean in Magic's full rules} -body {
+    sikmir::guard_ring t_dense
+    sikmir::dense_mirror n 1.1 8 {1 2 1} -name t_dense_n -rows 2
+    sikmir::guard_ring t_dense_n
+    list [full_drc t_dense] [full_drc t_dense_n]
+} -result {0 0}
+
+test dense-landings {every port has landings, each on metal2 and clear of via1} -body {
+    set bad {}
+    set empty {}
+    foreach {cell ports} {t_dense {IN OUT1 OUT4 OUT7 VDD} t_dense_n {IN OUT1 OUT2 VSS}} {
+        foreach port $ports {
+            set spots [sikmir::landings $cell $port]
+            if {[llength $spots] == 0} {
+                lappend empty $cell $port
+            }
+            foreach spot $spots {
+                if {![clear_landing $cell {*}$spot]} {
+                    lappend bad $cell $port $spot
+                }
+            }
+        }
+    }
+    list $empty $bad
+} -result {{} {}}
+
+test dense-centre-cost {the centring cost of two hand grids} -body {
+    list [sikmir::centre_cost {{0 1} {1 0}} 1.0 1.0] [sikmir::centre_cost {{0 0} {1 1}} 1.0 1.0] \
+        [sikmir::centre_cost {{0 dummy} {dummy 0}} 1.0 1.0]
+} -result {0.0 2.0 0.0}
+
+test dense-centre-order {centring a grid and its mirror image gives the same cost} -body {
+    set grid {{0 0 1 1} {2 2 1 1}}
+    set mirror [lmap row $grid {lreverse $row}]
+    set a [sikmir::centre_cost [sikmir::centre_units $grid 2.0 1.0] 2.0 1.0]
+    set b [sikmir::centre_cost [sikmir::centre_units $mirror 2.0 1.0] 2.0 1.0]
+    list [expr {$a < [sikmir::centre_cost $grid 2.0 1.0]}] [expr {abs($a - $b) < 1e-9}]
+} -result {1 1}
+
+foreach {name arguments pattern} {
+    one-ratio      {p 2.5 19.5 {1}}                         {*needs the diode's units and at least one output*}
+    narrow-w       {p 1.09 19.5 {1 1}}                      {*too narrow for the source and drain stubs*}
+    short-l        {p 2.5 8 {1 1 2 3 4 5 6 7} -rows 6}      {*too short for 16 tracks*}
+    few-lines      {p 2.5 19.5 {1 1 2 3 4 5 6 7} -rows 2}   {*leave room for * metal3 lines, 16 needed}
+    past-reach     {p 2.5 19.5 {1 1 2 3 4 5 6 7} -rows 8}   {*more than 15 um from every tap*}
+    many-rows      {p 2.5 19.5 {1 1} -rows 3}               {*rows must be a whole number from 1 to 2*}
+    short-dummy    {p 2.5 19.5 {1 1} -dummy_l 1.99}         {*leaves no room for its rail track*}
+    wide-dummy     {p 2.5 19.5 {1 1} -dummy_w 2.51}         {*wider than the unit*}
+    bad-option     {p 2.5 19.5 {1 1} -colour red}           {*unknown option*}
+    bad-sensitive  {p 2.5 19.5 {1 1} -sensitive 2}          {*sensitive must be 0 or 1*}
+} {
+    test dense-refuse-$name "dense_mirror refuses $name and leaves no cell" -body {
+        set cell t_bad_dense_[string map {- _} $name]
+        set caught [catch {sikmir::dense_mirror {*}[lrange $arguments 0 3] -name $cell {*}[lrange $arguments 4 end]} message]
+        list $caught [string match "sikmir: $pattern" $message] [exists $cell]
+    } -result {1 1 0}
+}
+
 # ---------------------------------------------------------------- output
 
 test write-files {a cell is written as .mag, .gds and .spice} -body {

@@ -356,6 +356,16 @@ proc sikmir::landings {cell net} {
                 }
             }
         }
+        dense {
+            # the foot of every track of the net, below the lowest row
+            set landing [lassign [property sikmir_landings] y]
+            if {![dict exists $landing $net]} {
+                fail "cell $cell records no landing of $net"
+            }
+            foreach x [dict get $landing $net] {
+                lappend found [list $x $y]
+            }
+        }
         default {
             fail "cell $cell records no tracks to land on"
         }

@@ -5,7 +5,7 @@
 package provide sikmir 0.1
 
 namespace eval sikmir {
-    namespace export unit mirror guard_ring devices assemble landings bounds write_cell
+    namespace export unit mirror dense_mirror guard_ring devices assemble landings bounds write_cell
 
     # Magic internal units per micron (sky130A, magscale 1 2)
     variable scale 200

@@ -31,23 +31,26 @@ The configurations of this step are listed in the following table. The sweep cel
 
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
-| prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
-| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, loop_offset, loop_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle; stretch rows slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n and loop_phase_margin_50n; faults comparator_no_hysteresis and input_no_floor | OPEN: the rows of the whole ADC wait for it |
+| prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_pdense_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
+| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, loop_offset, loop_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle; stretch rows slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n and loop_phase_margin_50n; faults comparator_no_hysteresis and input_no_floor | OPEN: the rows of the whole ADC wait for it |
 
 ## 3 Library
 
-The library is the Tcl package `sikmir` in lib/sikmir/, loaded into Magic with `magic -dnull -noconsole` and the kit's magicrc, and each generator has its own file there (unit.tcl, mirror.tcl, ring.tcl, devices.tcl, assemble.tcl and write.tcl) beside common.tcl, which holds the settings and helpers they share. Its procedures are listed in the following table.
+The library is the Tcl package `sikmir` in lib/sikmir/, loaded into Magic with `magic -dnull -noconsole` and the kit's magicrc, and each generator has its own file there (unit.tcl, mirror.tcl, dense.tcl, ring.tcl, devices.tcl, assemble.tcl and write.tcl) beside common.tcl, which holds the settings and helpers they share. Its procedures are listed in the following table.
 
 | Procedure | Parameters | Result |
 |---|---|---|
 | `sikmir::unit` | type (n, p), W, L, `-name`, `-sensitive` | one lvt device with ports D, G, S |
 | `sikmir::mirror` | type, W, L, ratio list (diode units first, such as `1 4`; a single count such as `10` is a diode group alone), `-name`, `-pattern interdigitated`, `-rows`, `-dummies`, `-sensitive`, `-gate` | a 1:k or multi-output mirror with ports IN, OUT1 to OUTn and VSS or VDD, or with `-gate 1` ports G, OUT1 to OUTn and the rail |
+| `sikmir::dense_mirror` | type, W, L, ratio list (diode units first, at least one output), `-name`, `-rows`, `-sensitive`, `-dummy_l`, `-dummy_w` | a multi-output mirror of closely spaced rows with its tracks over the devices, ports IN, OUT1 to OUTn and the rail |
 | `sikmir::guard_ring` | cell | a p tap ring to VSS around n devices, or an n tap ring in n-well to VDD around p devices, joined to the cell's rail tracks |
 | `sikmir::devices` | name, ports, device list `{name type W L D G S}`, `-sensitive` | a small cell of individually sized devices on both sides of one channel of metal2 tracks, with tap strips and n-well, ports on metal2 |
 | `sikmir::assemble` | name, ports, blocks above and below `{instance cell nets}` | blocks placed on both sides of a channel and joined by metal2 lines and metal3 drops over the rings |
 | `sikmir::write_cell` | cell, folder | the cell and every cell below it as .mag, the cell as .gds, and the subcircuits of the whole hierarchy, children first, as .spice |
 
 Every unit of a mirror has the same orientation, with its source on the left and its drain on the right. The units of all outputs are interleaved along each row, so that each output's units are spread evenly, and a shorted dummy stands at both ends of every row. Source and drain columns of every unit run the full height of the track area below the row, and only the via to its own track differs from unit to unit. The diode's track IN is separated from the output tracks by a track of the rail, which the ring joins, so the swing of an output does not couple into the gate line of every unit. The gate is one metal1 strip above each row, joined to the drains of the diode units in its row and to the other rows at the left-hand side. Where a diode unit ends its row, the strip is carried over that unit's drain column. A mirror of several rows has a tap strip between rows and joins its tracks in metal1 at the right-hand side. A mirror drawn with `-gate 1` has no diode and serves a gate line that a driver drives (the input copies of flash3). Every ratio is then an output, no drain rises into the gate strip, and the strip of each row is brought down at the left-hand side onto track G, which takes the place of IN, and the cell records sikmir_gate 1.
+
+A dense mirror keeps the orientation, the interleaving and the dummies of a mirror, but leaves out the track area below each row, which made the mirror's rows about five times as tall as its units. Its rows stand 0.95 um apart, the least that the poly spacing allows, and every other row runs in reverse. The units are then swapped pairwise, best swap first, while the sum over the outputs of their unit count times their centroid's distance from the array's centre, squared, falls. Each column of units carries a vertical metal2 track of every net over its gates, in the order IN, rail, OUT1, rail, OUT2 and so on to a last rail track, so that a rail track stands between every two signal tracks. Each unit reaches the tracks of its column by a metal1 stub from its source column, one from its drain column and its own gate strip. Horizontal metal3 lines over the rows join the tracks of each net, with a via2 on each, placed only where no via1 lies below. A short dummy of L = 2 um ends each row, and a row of narrow dummies (W = 0.42 um) lies below and above the units, so that every unit sees a neighbouring diffusion on each side at the same spacing. The ports are the feet of the tracks below the lowest row, where `sikmir::assemble` can land on any column. The generator refuses a unit narrower than 1.1 um, whose source and drain stubs would touch, a unit too short for its tracks, and a row count that leaves too few places for the metal3 lines or puts a row beyond the ring's latch-up reach.
 
 Each cell records its parameters in Magic properties: sikmir_type, sikmir_ratios, sikmir_unit, sikmir_sensitive, sikmir_dummies (the centre of every dummy gate, in um), sikmir_rail and, once ringed, sikmir_ring. A bad parameter (a ratio of 0, L under 0.35 um or over 20 um, W under 0.42 um, a size off the 0.01 um grid, an unknown pattern or option) stops the procedure with a message that starts with `sikmir:`, and no cell is left behind. The same holds for a mirror that leaves some diffusion more than 15 um from the ring and the tap strips (latch-up rules LU.2 and LU.3). The widest unit accepted depends on the outputs and rows: with one row it is 23.5 um for an n 1:4 mirror of L = 5 um (tests/magic_sikmir.test, cases reach-inside and reach-past) and 19.5 um for an n mirror of seven outputs of L = 2 um (a Magic run outside CI on 2026-12-23, W in 0.5 um steps), and more rows bring a wider unit back within reach. The check keeps 0.5 um of the 15 um in reserve on each side, because Magic's full rules flagged units about 0.6 um narrower than the plain sum predicts.
 
@@ -203,7 +206,48 @@ The flash3 step row is shared between the stage and the comparators as listed in
 
 The stage covers 10930 um2 (the diode 968 um2, the copies 3859 um2 in one row, the driver 2478 um2), 73 % of the area row of the whole ADC. The copy row is 201 um wide and sets the stage's width, and the diode's and driver's tier leaves most of its width empty; the placement is to be revised when the ADC is assembled, before its area row is judged.
 
-## 7 flash3 Encoder
+## 7 flash3 Reference Array
+
+The reference array flash3_reference sources k IREF into comparison node k from one diode unit and seven outputs of k units each, and one more unit (OUT8) feeds the hysteresis diode of the comparators, 30 p units of 2.5 um x 19.5 um in all. It is drawn by `sikmir::dense_mirror` in the row count of least ringed area, which is six rows of five units (layout/flash3.tcl). The prims configuration holds prims_pdense_ref7, the same array without OUT8, where the mirrors bench holds every output at the diode's voltage and mirror_ratio judges it with the other generated mirrors.
+
+The ports of flash3_reference are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | inout | IREF is drawn out of this pin, the diode's drain and the gate line of every unit |
+| OUT1 to OUT7 | output | k IREF sourced into comparison node k |
+| OUT8 | output | IREF into the hysteresis diode |
+| VDD | supply | sources, n-well and the n tap ring |
+
+The area and the wiring capacitance of the array before and after the redraw are listed in the following table. The first two columns are from `signoff run signoff/prims.toml` of 2026-12-23, the third from `signoff run signoff/flash3.toml --only drc,lvs,pex` of the same day, and the capacitance of a net is the sum of the extracted wiring capacitances at that net (build/signoff/NAME/netlists).
+
+| Figure | prims_pmirror_ref7 (`sikmir::mirror`, 3 rows) | prims_pdense_ref7 (`sikmir::dense_mirror`, 6 rows) | flash3_reference (with OUT8) |
+|---|---|---|---|
+| ringed area | 9945 um2 | 3199 um2 | 3199 um2 |
+| gate area of the units, and of all devices with the dummies | 1414 um2, 1706 um2 | 1414 um2, 1608 um2 | 1463 um2, 1608 um2 |
+| ringed area over the gate area of all devices | 5.8 | 2.0 | 2.0 |
+| wiring capacitance of OUT1 to OUT7 | 138.6 fF to 152.6 fF | 47.9 fF to 56.5 fF | 48.8 fF to 58.5 fF |
+| largest capacitance between two outputs | 63.2 fF (OUT6 to OUT7) | 0.79 fF (OUT5 to OUT6) | 0.85 fF (OUT7 to OUT8) |
+| wiring capacitance of IN | 324.2 fF | 294.4 fF | 310.6 fF |
+
+Sikmir Architecture, section 5.6, quotes 9418 um2 for the old array; the figure above is the ringed bounding box that the sign-off reads in this step's run. The capacitance between neighbouring outputs fell because rail tracks now separate them, and the total because the tracks lie over the devices instead of in a channel of their own. In flash3_reference the spare slot of prims_pdense_ref7, a full-size dummy, holds the OUT8 unit, so both cells have the same outline.
+
+tests/reference_mc.test compares the ratio spread of flash3_reference with the sizing script's prediction, the second simulation for this kind of figure. It runs 200 copies of the generated subcircuit, in ten ngspice runs of 20 with seeds 7311 to 7320, at tt with the local mismatch models, 10 nA drawn out of IN and every output held at IN's voltage. The sizing script predicts the sigma of the ratio error of an output of k units as the p unit's sigma times sqrt(1 + 1/k). The results of `tclsh tests/reference_mc.test` on 2026-12-23 are listed in the following table. The test fails when any output is more than 25 % from its prediction.
+
+| Output | Units | Measured sigma | Predicted sigma | Difference |
+|---|---|---|---|---|
+| OUT1 | 1 | 3.052 % | 3.637 % | -16.1 % |
+| OUT2 | 2 | 2.882 % | 3.150 % | -8.5 % |
+| OUT3 | 3 | 2.854 % | 2.970 % | -3.9 % |
+| OUT4 | 4 | 2.554 % | 2.876 % | -11.2 % |
+| OUT5 | 5 | 2.535 % | 2.817 % | -10.0 % |
+| OUT6 | 6 | 2.474 % | 2.778 % | -10.9 % |
+| OUT7 | 7 | 2.575 % | 2.750 % | -6.3 % |
+| OUT8 | 1 | 3.095 % | 3.637 % | -14.9 % |
+
+Every output spreads less than predicted, by 4 % to 16 %, so the prediction errs on the safe side. Why it does was not studied.
+
+## 8 flash3 Encoder
 
 The encoder turns the thermometer outputs T1 to T7 into the binary word D0 to D2. It first corrects bubbles: each corrected bit is the majority of its own bit and its two neighbours, with T0 taken as high (VDD) and T8 as low (VSS), so the end bits vote with the rails. The corrected code C1 to C7 is then decoded as D2 = C4, D1 = C2 NC4 + C6 and D0 = C1 NC2 + C3 NC4 + C5 NC6 + C7 (NCk the inverse of Ck). One thermometer step changes exactly one product term of each output, so every output bit changes at most once per crossing. The word as a whole can still show another value while bits that flip together change through different gates. Consumers that take events must therefore use T1 to T7, and D0 to D2 are valid once stable, which is at most 370 ns after the start of a thermometer edge (enc_settle, ss, -40 C, 1.0 V, signoff run of 2026-12-23).
 
@@ -235,9 +279,9 @@ The results of `signoff run signoff/flash3.toml` on 2026-12-23 are listed in the
 | largest supply current | 0.077 nA | 0.041 nA | 10.3 nA |
 | largest settling time | 220 ns | 370 ns | 200 ns |
 
-At the corner crossings, run outside CI with `signoff sim`, the figures are 0.064 nA and 220 ns at ss, -40 C, 1.5 V and 9.4 nA and 220 ns at ff, 85 C, 1.0 V, with no errors. tests/enc_hand.test estimates the leakage by hand: it evaluates the generated netlist's logic levels for each word, counts the devices that are off with VDD across them in the worst word (1010000), 11 nfets and 16 pfets, and multiplies by the off current of one unit of each type (0.023 nA and 0.616 nA at ff, 85 C, 1.5 V). That gives 10.11 nA against 10.30 nA simulated; the test allows a factor of two.
+At the corner crossings, run outside CI with `signoff sim`, the figures are 0.064 nA and 220 ns at ss, -40 C, 1.5 V and 9.4 nA and 220 ns at ff, 85 C, 1.0 V, with no errors. tests/enc_hand.test estimates the leakage by hand: it evaluates the generated netlist's logic levels for each word, counts the devices that are off with VDD across them in the worst word (1010000), 11 nfets and 16 pfets, and multiplies by the off current of one unit of each type (0.023 nA and 0.616 nA at ff, 85 C, 1.5 V). That gives 10.11 nA against 10.30 nA simulated; the test allows a factor of two. The same suite checks the settling time by hand at the step from code 4 to code 3 at ss, -40 C, 1.0 V, the step that sets enc_settle. T4 falls over 250 ns, vote 4 raises NC4 through two pfets in series, X2 falls through two nfets in series, and D0 rises through one pfet. The hand figure is the ramp's time to the DC trip point of D0 (0.434 V, 141.4 ns) plus C VDD/2 / I for the first two stages, with the gate capacitance of their fan-out at 8.2 fF/um2 and the current of one device from an operating point: 30.6 ns for NC4 (three n and three p gates, 0.794 uA in each pfet) and 0.41 ns for X2, 172.4 ns in all. A transient of the generated netlist puts D0 at VDD/2 234.2 ns after the start of the edge, 1.36 times the hand figure, and the test allows 0.67 to 1.5 times. The hand figure leaves out the wiring, the junctions and the input's slope, and the extracted netlist of the sign-off settles in 370 ns (`tclsh tests/enc_hand.test`, 2026-12-23).
 
-## 8 Run Times
+## 9 Run Times
 
 The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on clean clones with the locked specification beside them and an empty HOME on 2026-12-23 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`. The first column is a run held to 6 cores, made while a 2-core run used the other two, on the first commit of the encoder, whose bench then ran steps of 5 us instead of 2 us. The flash3 sign-off alone was run once more on those 6 cores in the working tree, and its 2-core figure is the sum of its check groups in the 2-core run.
 
@@ -268,7 +312,7 @@ The flash3 sign-off of this step (eight cells, 73 runs of the slice bench, 109 r
 
 The projection does not fit the 22 minutes of flash3 on 2 cores, by nearly double. Its large parts are the dc runs, the ramps and the two faults that rerun them; the input stage's and the encoder's own shares are about 2 minutes together. The dc bench of the whole ADC must take fewer points than the slice bench's search does for each threshold (for example one shared coarse sweep each way, a bisection stop at 0.002 IREF and approach sweeps of fewer steps), and the ramp cannot be as slow as the plan's lag of 0.05 LSB asks while the comparison node swings unclamped (design review, CS3 and CS5). Both are to be measured on extracted netlists before those benches are sized.
 
-## 9 Repository
+## 10 Repository
 
 The folders are listed in the following table.
 
