@@ -38,6 +38,7 @@ flash3: build/sizing/units.tcl
 	test -s build/flash3/flash3_input_diode.gds -a -s build/flash3/flash3_input_copies.gds \
 	     -a -s build/flash3/flash3_input_driver.gds -a -s build/flash3/flash3_input.gds
 	test -s build/flash3/flash3_encoder.gds -a -s build/flash3/flash3_reference.gds
+	test -s build/flash3/flash3_hyst.gds -a -s build/flash3/flash3.gds
 
 benches: build/benches/mirrors.spice build/benches/slice.spice build/benches/input_dc.spice \
          build/benches/input_step.spice build/benches/input_loop.spice build/benches/enc.spice
@@ -46,7 +47,8 @@ schematics: build/schematics/flash3_comparator.spice build/schematics/flash3_sli
             build/schematics/flash3_slice_7.spice build/schematics/flash3_input_diode.spice \
             build/schematics/flash3_input_copies.spice build/schematics/flash3_input_driver.spice \
             build/schematics/flash3_input.spice build/schematics/flash3_encoder.spice \
-            build/schematics/flash3_reference.spice
+            build/schematics/flash3_reference.spice build/schematics/flash3_hyst.spice \
+            build/schematics/flash3.spice
 
 build/benches/%.spice: benches/%.sch $(wildcard cells/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem

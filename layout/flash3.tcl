@@ -1,5 +1,5 @@
 # ============================================================================
-# flash3.tcl  Parts of the flash ADC: comparator to reference array
+# flash3.tcl  The flash ADC and its parts
 # ============================================================================
 
 lappend auto_path [file join [pwd] lib]
@@ -351,6 +351,53 @@ proc flash3_encoder {} {
     return flash3_encoder
 }
 
+# ---------------------------------------------------------------- whole converter
+
+# The reference array, the hysteresis diode, the input stage, seven
+# comparators and the encoder, joined through one channel. The comparison
+# nodes are K1 to K7 and IB is the hysteresis bias; IREF is the reference's
+# gate line and biases the comparators and the input stage's driver.
+proc flash3_top {} {
+    set best ""
+    foreach {rows wh} [ringed_sizes n 0.5 4 {10} {1 2 3}] {
+        set area [expr {[lindex $wh 0] * [lindex $wh 1]}]
+        if {$best eq "" || $area < $best - 1e-6} {
+            set best $area
+            set hyst_rows $rows
+        }
+    }
+    sikmir::mirror n 0.5 4 {10} -name flash3_hyst -rows $hyst_rows -sensitive 1
+    sikmir::guard_ring flash3_hyst
+
+    set block(ref)   {ref flash3_reference {IREF K1 K2 K3 K4 K5 K6 K7 IB VDD}}
+    set block(hyst)  {hyst flash3_hyst {IB VSS}}
+    set block(input) {input flash3_input {IIN IREF K1 K2 K3 K4 K5 K6 K7 VDD VSS}}
+    for {set k 1} {$k <= 7} {incr k} {
+        set block(c$k) [list c$k flash3_comparator [list K$k IREF IB T$k VDD VSS]]
+    }
+    set block(enc)   {enc flash3_encoder {T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 VDD VSS}}
+    set parts {ref hyst input c1 c2 c3 c4 c5 c6 c7 enc}
+
+    # twenty-two lines: IIN IREF K1 to K7 IB T1 to T7 D0 to D2 VDD VSS
+    set channel [expr {$sikmir::line_p * 23}]
+    set sizes {}
+    foreach part $parts {
+        lappend sizes $part [bounds_size [lindex $block($part) 1]]
+    }
+    lassign [best_split $sizes $channel] area top bottom
+    set above {}
+    foreach part $top {
+        lappend above $block($part)
+    }
+    set below {}
+    foreach part $bottom {
+        lappend below $block($part)
+    }
+    sikmir::assemble flash3 {IIN IREF T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 VDD VSS} $above $below
+    puts "flash3: flash3 with hysteresis rows $hyst_rows; above the channel $top, below it $bottom"
+    return flash3
+}
+
 # ---------------------------------------------------------------- build
 
 if {![file readable $units]} {
@@ -374,6 +421,9 @@ if {[catch {
     sikmir::write_cell flash3_encoder $out
     flash3_reference
     sikmir::write_cell flash3_reference $out
+    flash3_top
+    sikmir::write_cell flash3_hyst $out
+    sikmir::write_cell flash3 $out
 } message]} {
     puts stderr "flash3: $message"
     exit 1

@@ -213,10 +213,22 @@ proc sikmir::draw_assembly {name ports blocks plan} {
         lappend line_x($net) $px
     }
     set left [expr {-$block_gap - $pin_w}]
+    set record {}
+    variable drop_p
+    set reach [expr {$drop_p * [llength $ports]}]
     foreach {net ly} [dict get $plan lines] {
         set xs [lsort -real $line_x($net)]
         set x1 [expr {$net in $ports ? $left : [lindex $xs 0] - 0.3}]
-        rect metal2 $x1 [expr {$ly - $line_h / 2.0}] [expr {[lindex $xs end] + 0.3}] [expr {$ly + $line_h / 2.0}]
+        set x2 [expr {[lindex $xs end] + 0.3}]
+        # A port line runs on past its last drop, so that an assembly one
+        # level up finds a landing for every port clear of the drops here.
+        if {$net in $ports} {
+            set x2 [expr {$x2 + $reach}]
+        }
+        rect metal2 $x1 [expr {$ly - $line_h / 2.0}] $x2 [expr {$ly + $line_h / 2.0}]
+        if {$net in $ports} {
+            lappend record [list $net $ly $x1 $x2]
+        }
     }
     foreach port $ports index [lsequence [llength $ports]] {
         set ly $line_y($port)
@@ -239,6 +251,17 @@ proc sikmir::draw_assembly {name ports blocks plan} {
     property sikmir_kind assembly
     property sikmir_ports $ports
     property sikmir_blocks $blocks
+    # port lines and the x of every drop, for an assembly one level up that
+    # lands on the ports
+    set drop_x {}
+    foreach drop [dict get $plan drops] {
+        lappend drop_x [lindex $drop 2]
+    }
+    property sikmir_lines $record
+    property sikmir_drops [lsort -real -unique $drop_x]
+    if {[property sikmir_lines] ne $record || [property sikmir_drops] ne [lsort -real -unique $drop_x]} {
+        fail "the lines and drops of $name do not fit in a property"
+    }
 }
 
 proc sikmir::bounds {cell} {
@@ -364,6 +387,40 @@ proc sikmir::landings {cell net} {
             }
             foreach x [dict get $landing $net] {
                 lappend found [list $x $y]
+            }
+        }
+        assembly {
+            # A drop from a parent runs from the port's line across the
+            # blocks on the channel side of it, so it keeps a drop's pitch
+            # from every drop of this assembly. No block may hold metal3 of
+            # its own there.
+            variable drop_p
+            set drops [property sikmir_drops]
+            set lines [property sikmir_lines]
+            foreach block [property sikmir_blocks] {
+                load [lindex $block 1] -silent
+                if {![catch {property sikmir_kind} kind] && $kind eq "dense"} {
+                    fail "cell $cell holds the dense block [lindex $block 1], whose metal3 a drop would cross"
+                }
+            }
+            load $cell -silent
+            foreach line $lines {
+                lassign $line each y x1 x2
+                if {$each ne $net} {
+                    continue
+                }
+                for {set x [expr {$x1 + $land_end}]} {$x <= $x2 - $land_end + 1e-9} {set x [expr {$x + 0.1}]} {
+                    set free 1
+                    foreach drop $drops {
+                        if {abs($drop - $x) < $drop_p - 1e-9} {
+                            set free 0
+                            break
+                        }
+                    }
+                    if {$free} {
+                        lappend found [list [snap $x] $y]
+                    }
+                }
             }
         }
         default {
