@@ -518,6 +518,58 @@ test assemble-no-room {a drop that finds no free place is refused before the cel
     list $caught [string match {sikmir: no free place*} $message] [exists t_bad_asm_room]
 } -result {1 1 0}
 
+test assemble-record {port lines run a drop pitch per port past their last drop} -body {
+    load t_asm_two
+    set lines [property sikmir_lines]
+    set drops [property sikmir_drops]
+    set reach [expr {$sikmir::drop_p * 4}]
+    set short {}
+    foreach line $lines {
+        lassign $line net y x1 x2
+        if {$x2 < [lindex $drops end] - 1e-6 && $x2 - $reach < [lindex $drops 0] - 1e-6} {
+            lappend short $net
+        }
+    }
+    list [lsort [lmap line $lines {lindex $line 0}]] [expr {[llength $drops] > 0}] $short
+} -result {{A VDD VSS Y} 1 {}}
+
+test landings-assembly {landings on an assembly's ports lie on metal2, a drop pitch from its drops} -body {
+    set bad {}
+    set empty {}
+    load t_asm_two
+    set drops [property sikmir_drops]
+    foreach port {A Y VDD VSS} {
+        set spots [sikmir::landings t_asm_two $port]
+        if {[llength $spots] == 0} {
+            lappend empty $port
+        }
+        foreach spot $spots {
+            lassign $spot x y
+            foreach drop $drops {
+                if {abs($drop - $x) < $sikmir::drop_p - 1e-6} {
+                    lappend bad $port $spot
+                }
+            }
+            if {![clear_landing t_asm_two $x $y]} {
+                lappend bad $port $spot
+            }
+        }
+    }
+    list $empty [lsort -unique $bad]
+} -result {{} {}}
+
+test assemble-nested {an assembly of an assembly is clean in Magic's full rules} -body {
+    sikmir::assemble t_asm_nest {A Y VDD VSS} {{inner t_asm_two {A Y VDD VSS}}} {{inv t_inv {Y A VDD VSS}}}
+    list [netlist t_asm_nest] [full_drc t_asm_nest]
+} -result {{{.subckt t_asm_nest A Y VDD VSS} {Xinner A Y VDD VSS t_asm_two} {Xinv Y A VDD VSS t_inv} {.ends t_asm_nest}} 0}
+
+test landings-assembly-dense {an assembly that holds a dense mirror refuses a landing} -body {
+    sikmir::dense_mirror n 1.1 8 {1 1} -name t_dense_small -rows 2
+    sikmir::guard_ring t_dense_small
+    sikmir::assemble t_asm_dense {IN OUT1 VSS} {{dense t_dense_small {IN OUT1 VSS}}} {}
+    list [catch {sikmir::landings t_asm_dense IN} message] [string match {*holds the dense block t_dense_small*} $message]
+} -result {1 1}
+
 # ---------------------------------------------------------------- gate-driven mirror
 
 # The input copies of flash3: eight units on one gate line that a driver
