@@ -41,7 +41,8 @@ flash3: build/sizing/units.tcl
 	test -s build/flash3/flash3_hyst.gds -a -s build/flash3/flash3.gds
 
 benches: build/benches/mirrors.spice build/benches/slice.spice build/benches/input_dc.spice \
-         build/benches/input_step.spice build/benches/input_loop.spice build/benches/enc.spice
+         build/benches/input_step.spice build/benches/input_loop.spice build/benches/enc.spice \
+         build/benches/flash3_dc.spice
 
 schematics: build/schematics/flash3_comparator.spice build/schematics/flash3_slice_1.spice \
             build/schematics/flash3_slice_7.spice build/schematics/flash3_input_diode.spice \

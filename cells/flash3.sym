@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="** flash3 is defined by its generated subcircuit"
 }
 V {}
 S {}

@@ -44,8 +44,12 @@ not exist at this step of the work.
        within 40 nA at the 9 points of each corner; the largest was 28.6 nA at ff, 85 C, 1.5 V
        (signoff run of 2026-12-23). tests/slice_search.test plants a supply peak within 0.02 IREF
        of a threshold and checks that the search reports it. The same search found the earlier
-       comparator drawing 0.6 uA next to a threshold (section 4, CS2). Not built yet: the flash3 and
-       frontend supply rows.
+       comparator drawing 0.6 uA next to a threshold (section 4, CS2). The dc bench of the whole
+       ADC takes its supply figure over every point of its coarse and refinement sweeps, the
+       windows next to each threshold included, and over IIN at 0 and 8 IREF. Row supply: 0.518,
+       0.493 and 0.556 uA at tt, ss and ff against 1.5 uA (signoff run of 2026-12-23).
+       tests/flash3_dc.test, case of a peak that only a refinement sweep sees, checks that the
+       figure includes it. Not built yet: the frontend supply row.
    * - DR2
      - Stimuli fixed in nA do not follow the bias. With IREF at 8.8 nA (ss, -40 C) a step to
        65 nA lands in code 7. With IREF above 11.4 nA a ramp from 0 to 80 nA never reaches
@@ -190,7 +194,7 @@ part when it is built, and the rows named are listed in signoff/pending.
      - flash3 and frontend carry a binding offset row, 6 T1 / (T7 - T1) - 1 within 0.25 LSB at
        every corner and over the 40 mismatch samples, with a share in the mismatch budget.
      - In part. The stage that this case concerns has no common-gate device and no matching
-       sink (section 5, DR14). At stage level, rows loop_offset and loop_offset_mc hold the
+       sink (section 5, DR14). At stage level, rows input_offset and input_offset_mc hold the
        copy error common to the seven copies at 0.5 IREF: at most 0.069 LSB over 9 points a
        corner and 0.138 LSB over 40 samples (signoff run of 2026-12-23). Not built yet: the
        figure 6 T1 / (T7 - T1) - 1 of the whole ADC on its dc bench. The frontend rows stand
@@ -312,7 +316,8 @@ figures are from those simulations unless a row names a signoff run.
      - medium
      - Kept, and counted in the offset budget: the input stage must hold its own systematic
        offset within 0.03 LSB, or the hysteresis is centred by a constant 0.05 IREF into X.
-     - Rows loop_offset and loop_offset_mc, pending.
+     - Rows loop_offset and loop_offset_mc on the dc bench of the whole ADC: 0.092 LSB to 0.111 LSB
+       over the 27 points and at most 0.177 LSB over 40 samples (signoff run of 2026-12-23).
    * - CS7
      - The reference units see a drain voltage of VDD less the trip point while their diode sees
        about 0.2 V, so at ff, 85 C, 1.5 V slice 7 gives 7.235 IREF at 10 nA and 7.70 IREF at
@@ -374,8 +379,8 @@ a run is named.
        are 8 um to 19.5 um long). Row slice_supply at ff (at most 28.6 nA beyond the
        reference path) covers the comparator. Row enc_supply covers the encoder, whose pfets
        are all 2 um long: at most 10.3 nA at ff, and tests/enc_hand.test finds 10.11 nA from a
-       count of its off devices in the worst word. The flash3 supply row waits for the whole
-       ADC.
+       count of its off devices in the worst word. Row supply covers the whole ADC: at most
+       0.556 uA at ff (signoff run of 2026-12-23).
    * - DR11
      - A driver of gain 1 with a class AB output at 160 nA leaves about 17 degrees at
        7.5 IREF, because the loop gain follows the input device's gm.
@@ -391,17 +396,23 @@ a run is named.
      - benches/slice.sch reaches each probe by a DC sweep from 0.5 IREF outside the bracket on
        the approach side. tests/slice_search.test reads known gaps of 0.1, 0.3 and 0.49 IREF
        on stand-in comparators (cases 1.2 and 1.8) and loses the gap when DC points restart
-       (1.7). A gap of 0.5 IREF or more is now refused (section 6, IS7).
+       (1.7). A gap of 0.5 IREF or more is now refused (section 6, IS7). benches/flash3_dc.sch
+       reaches every threshold of the whole ADC along one sweep path whose windows each
+       comparator enters on its approach side, and the run reports a threshold as not found
+       otherwise. Rows slice_hysteresis_min (0.096 LSB to 0.102 LSB over the 27 points) and
+       hysteresis read the gaps it finds, and tests/flash3_dc.test refuses a down threshold
+       above its up threshold by more than the resolution.
    * - DR13
      - A lower clamp on the comparison node makes the copies draw IIN - k IREF from VDD.
      - The comparison node has no clamp. slice_supply covers IIN from 0 to 8 IREF, 8 IREF
-       included, at 9 points a corner.
+       included, at 9 points a corner. Row supply of the whole ADC covers the same range,
+       8 IREF included, on the dc bench.
    * - DR14
      - A constant bias current through the input device flows in every copy and needs seven
        matched sinks.
      - No constant bias is used. The pin floor (section 6) puts 0.12 IREF to 0.20 IREF into
        the input unit at IIN = 0 only; its current falls by a decade for each 80 mV that the
-       pin rises, and it needs no sink. loop_supply: 149.5 nA to 173.1 nA; loop_offset_mc:
+       pin rises, and it needs no sink. loop_supply: 149.5 nA to 173.1 nA; input_offset_mc:
        at most 0.138 LSB over 40 samples at 0.5 IREF.
 
 6 Review of the Input Stage
@@ -444,7 +455,7 @@ here.
        millivolt moves every copy by about 2.3 %, and the gain error (T7 - T1) / 6 IREF - 1
        has a sigma of 4.77 %, 12 of 40 samples beyond 5 %.
      - medium
-     - Open. inl and loop_offset remove a common gain error, so no binding row fails, but the
+     - Open. inl and the offset rows remove a common gain error, so no binding row fails, but the
        term is not in the mismatch budget. Larger mirrors (about 0.4 mV of offset) would bring
        it near 1 %.
      - Stretch rows loop_gain (0.76 % to 0.78 % at the corners) and loop_gain_mc (0.06 % to
@@ -477,8 +488,8 @@ here.
      - low
      - Open: centre the hysteresis (a constant 0.05 IREF into X, CS6) or match the input unit's
        drain voltage to the copies'.
-     - loop_offset at stage level; the converter-level figure on the ADC's dc bench, not built
-       yet.
+     - input_offset at stage level. At converter level, loop_offset reads 0.092 LSB to
+       0.111 LSB on the ADC's dc bench, about half of it half the hysteresis (README, section 9).
    * - IS6
      - The floor current stated in the design (under 0.05 nA at 0.5 IREF) was wrong: the
        review read 0.063 nA to 0.182 nA at 0.5 IREF and 0.65 nA to 1.09 nA at IIN = 0 with the

@@ -981,6 +981,9 @@ proc ::sizing::write_units {path result command} {
     dict for {k sigma} [dict get $result slices] {
         lappend values slice$k,sigma_lsb $sigma
     }
+    dict for {k sigma} [dict get $result profile] {
+        lappend values inl$k,sigma_lsb $sigma
+    }
 
     file mkdir [file dirname $path]
     set out [open $path w]

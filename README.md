@@ -32,7 +32,7 @@ The configurations of this step are listed in the following table. The sweep cel
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
 | prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_pdense_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
-| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, loop_offset, loop_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle; stretch rows slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n and loop_phase_margin_50n; faults comparator_no_hysteresis and input_no_floor | OPEN: the rows of the whole ADC wait for it |
+| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference, flash3_hyst, flash3 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, input_offset, input_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle, inl, inl_mc, supply, area, slice_hysteresis_min, loop_offset, loop_offset_mc; stretch rows gain, hysteresis, inl_iref_1n, inl_iref_50n, vdd_shift, inl_k2_mc to inl_k6_mc, slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n and loop_phase_margin_50n; faults comparator_no_hysteresis, input_no_floor, comparator_input_vss and diffusion_spacing | OPEN: the ramp, step and model rows wait for their benches, and the area row is missed |
 
 ## 3 Library
 
@@ -174,8 +174,8 @@ The rows of the stage are listed in the following table. The settling limit is t
 | loop_supply | largest DC supply current, IIN 0 to 8 IREF | at most 300 nA | 9 points a corner |
 | loop_supply_iref_high | the same at IREF = 13 nA | at most 300 nA | 9 points a corner |
 | loop_pin_headroom | VDD less the highest pin voltage, IIN 0 to 8 IREF | at least 0.3 V | 9 points a corner |
-| loop_offset | copy error common to the seven at 0.5 IREF | at most 0.25 LSB | 9 points a corner |
-| loop_offset_mc | the same over 40 fixed-seed mismatch samples | at most 0.25 LSB | tt |
+| input_offset | copy error common to the seven at 0.5 IREF | at most 0.25 LSB | 9 points a corner |
+| input_offset_mc | the same over 40 fixed-seed mismatch samples | at most 0.25 LSB | tt |
 | loop_gain, loop_gain_mc (stretch) | copy error common to the seven at 7.5 IREF | at most 5 % | tt, ss, ff; 40 samples at tt |
 | loop_phase_margin_1n, _50n (stretch) | phase margin at IREF = 1 nA and 50 nA | at least 45 degrees | tt, ss, ff |
 
@@ -281,7 +281,45 @@ The results of `signoff run signoff/flash3.toml` on 2026-12-23 are listed in the
 
 At the corner crossings, run outside CI with `signoff sim`, the figures are 0.064 nA and 220 ns at ss, -40 C, 1.5 V and 9.4 nA and 220 ns at ff, 85 C, 1.0 V, with no errors. tests/enc_hand.test estimates the leakage by hand: it evaluates the generated netlist's logic levels for each word, counts the devices that are off with VDD across them in the worst word (1010000), 11 nfets and 16 pfets, and multiplies by the off current of one unit of each type (0.023 nA and 0.616 nA at ff, 85 C, 1.5 V). That gives 10.11 nA against 10.30 nA simulated; the test allows a factor of two. The same suite checks the settling time by hand at the step from code 4 to code 3 at ss, -40 C, 1.0 V, the step that sets enc_settle. T4 falls over 250 ns, vote 4 raises NC4 through two pfets in series, X2 falls through two nfets in series, and D0 rises through one pfet. The hand figure is the ramp's time to the DC trip point of D0 (0.434 V, 141.4 ns) plus C VDD/2 / I for the first two stages, with the gate capacitance of their fan-out at 8.2 fF/um2 and the current of one device from an operating point: 30.6 ns for NC4 (three n and three p gates, 0.794 uA in each pfet) and 0.41 ns for X2, 172.4 ns in all. A transient of the generated netlist puts D0 at VDD/2 234.2 ns after the start of the edge, 1.36 times the hand figure, and the test allows 0.67 to 1.5 times. The hand figure leaves out the wiring, the junctions and the input's slope, and the extracted netlist of the sign-off settles in 370 ns (`tclsh tests/enc_hand.test`, 2026-12-23).
 
-## 9 Run Times
+## 9 flash3 Converter
+
+The cell flash3 joins the reference array, the hysteresis diode flash3_hyst (ten n units of 0.5 um x 4 um), the input stage, seven comparators and the encoder through one channel of metal2 lines (`flash3_top` in layout/flash3.tcl). Its ports are those of Sikmir Architecture, section 5.1. IREF is drawn out of the reference array's diode, whose gate line also biases the comparators' starved stages (port PB) and the input stage's driver. The comparison nodes K1 to K7 join reference output k, input copy k and the input of comparator k. OUT8 of the array feeds the hysteresis diode, whose gate line IB gives each comparator a tenth of IREF of hysteresis current. `sikmir::assemble` places the hysteresis diode and the comparators above the channel and the reference array, the input stage and the encoder below it, the split of least area over every split of the blocks. The input stage and the encoder are assemblies themselves, and a drop from the top lands on their port lines, which run on past their last drop by a drop pitch for each port so that every port has room.
+
+The layout passes drc, lvs and pex (`signoff run signoff/flash3.toml`, 2026-12-23). It covers 30711 um2, twice the 15000 um2 of the area row, which stays listed in signoff/pending. The two tiers leave much of the width empty: the input stage alone is 203 um wide and 54 um tall (10930 um2), and the blocks below the channel set a width of about 410 um. A flat assembly of the input stage's and the encoder's parts, tried outside CI on the same day, came to 28314 um2 (459 um x 61.7 um), so the area needs a floorplan of more than two tiers and a denser input stage, not another split.
+
+The dc bench benches/flash3_dc.sch drives flash3 with IREF drawn out of its pin and IIN pushed into its pin, which carries 200 fF, all in units of IREF. benches/flash3_dc.tcl turns its log into the figures of Sikmir Architecture, section 8.2. A threshold is the mean of an up and a down threshold where T(k) crosses VDD/2. The search is two coarse sweeps shared by the seven comparators (0 to 8 IREF and back in steps of 0.25 IREF), then four refinement sweeps, wide and narrow, up and down, each one DC sweep along a path through the windows of all seven comparators. The path is a behavioural source stepped by the sweep, so the event-driven instance keeps the comparators' state from point to point, and every comparator enters its window on its approach side, from below for an up threshold and from above for a down threshold, or the run reports the threshold as not found. The resolution is 0.002 IREF or finer. A bisection with a fresh sweep for each probe, tried while the bench was written, took 49 s a run at tt, because ngspice solves the first point of every sweep from scratch, against about 9 s for this search on one thread (schematic netlist, 954 DC points). The supply figure takes every point of every sweep at the run's own supply, the refinement windows next to each threshold included, and IIN at 0 and at 8 IREF. The supply shift finds the down thresholds once more at VDD - 0.1 V (VDD + 0.1 V at 1.0 V). A full up and down search at the second supply agreed with it within 0.01 LSB/V at ss, -40 C (a run outside CI, 2026-12-23). The deck sets itl2 = 500, because the point just past an up threshold needs hundreds of Newton iterations and ngspice otherwise falls back to a fresh operating point there.
+
+The results of `signoff run signoff/flash3.toml` on 2026-12-23, on the extracted netlist, are listed in the following table. Each range covers the 9 temperature and supply points of its corner where the row has them.
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| inl | largest INL | 0.25 LSB | 0.0085 to 0.0120 LSB | 0.0099 to 0.0124 LSB | 0.0070 to 0.0109 LSB |
+| supply | largest VDD current, IIN 0 to 8 IREF | 1.5 uA | 0.518 uA | 0.493 uA | 0.556 uA |
+| loop_offset | shift common to all thresholds | 0.25 LSB | 0.094 to 0.106 LSB | 0.092 to 0.102 LSB | 0.097 to 0.111 LSB |
+| slice_hysteresis_min | narrowest gap of the seven | at least 0.05 LSB | 0.098 to 0.100 LSB | 0.096 to 0.100 LSB | 0.098 to 0.102 LSB |
+| gain (stretch) | (T7 - T1)/(6 IREF) - 1 | 5 % | 2.78 % | 0.33 % | 5.31 %, missed |
+| hysteresis (stretch) | widest gap | 0.05 to 0.2 LSB | 0.105 LSB | 0.100 LSB | 0.105 LSB |
+| inl_iref_1n (stretch) | largest INL at IREF = 1 nA | 0.5 LSB | 0.0120 LSB | 0.0101 LSB | 0.0131 LSB |
+| inl_iref_50n (stretch) | largest INL at IREF = 50 nA | 0.5 LSB | 0.0063 LSB | 0.0094 LSB | 0.0052 LSB |
+| vdd_shift (stretch) | largest threshold change per volt | none | 0.283 LSB/V | 0.400 LSB/V | 0.244 LSB/V |
+
+Over the 40 mismatch samples at tt, inl_mc is at most 0.259 LSB (limit 0.5 LSB) and loop_offset_mc at most 0.177 LSB (limit 0.25 LSB). About half of the common offset of -0.1 LSB is half the hysteresis: the hysteresis current adds to the node only once the comparator has tripped, so the mean of the up and down thresholds lies 0.05 LSB below the trip point (tests/signoff_dc_hand.test, below).
+
+tests/signoff_inl_mc.test compares the INL spread of the inner thresholds over the 40 samples of inl_mc with the sizing script's prediction, which counts the input copies' and the reference units' mismatch through the endpoint fit. It fails when any threshold is more than 30 % off, about 2.7 standard errors of a sigma from 40 samples. The results after the same run are listed in the following table.
+
+| Threshold | Measured sigma | Predicted sigma | Difference |
+|---|---|---|---|
+| 2 | 0.0528 LSB | 0.0508 LSB | +3.8 % |
+| 3 | 0.0571 LSB | 0.0660 LSB | -13.5 % |
+| 4 | 0.0810 LSB | 0.0828 LSB | -2.2 % |
+| 5 | 0.0936 LSB | 0.1004 LSB | -6.7 % |
+| 6 | 0.1117 LSB | 0.1183 LSB | -5.5 % |
+
+tests/signoff_dc_hand.test compares the thresholds at tt, 27 C, 1.2 V with a hand calculation. Threshold k is where input copy k sinks what reference output k sources, k rp / rn(k), less half the hysteresis current of 0.1 IREF. rp and rn(k) are the currents of a p unit and an n copy with their drains at the comparison node over those of their diodes, from three operating points, with the node at the gate voltage where the first stage's N1 sinks the current of its starved load. By hand the thresholds are 0.946, 1.952, 2.962, 3.974, 4.988, 6.003 and 7.019 IREF, and on the bench 0.929, 1.951, 2.976, 4.002, 5.031, 6.063 and 7.096 IREF. The test allows 0.15 IREF at each threshold. The hand figure leaves out the driver's offset and the pin floor, and it finds half of the bench's gain error of 2.8 %.
+
+The faults of the specification are planted as patches and caught by the same run. comparator_input_vss joins the comparator's input track to its VSS track with a metal3 strip in the layout only, and lvs fails for the comparator, both slices and flash3. diffusion_spacing paints p diffusion 0.22 um below a dummy of the reference array, and drc fails in KLayout (difftap.3) and in Magic (diff/tap.3). bit4_three_units draws output 4 of the reference array with three units in layout and schematic alike, so T4 falls on T3, and inl must fail. Run with `signoff sim signoff/flash3.toml dc` on a patched copy (2026-12-23, outside CI), 26 of the 27 points of inl read about 1.0 LSB, but at ss, 85 C, 1.5 V the bench reports T4's up threshold as not found: T4 was still high where the path entered its window. A row with a point that gives no value is not a catch for signoff, so the fault has no [[fault]] entry yet and stays listed in signoff/pending. Two changes to the search came from this fault: an up group now starts a coarse step below both brackets of its comparator, and a down group five traverse steps above its refined up threshold, so that a comparator that switched in its neighbour's window is reset. The figures of the nominal design did not change with them.
+
+## 10 Run Times
 
 The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on clean clones with the locked specification beside them and an empty HOME on 2026-12-23 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`. The first column is a run held to 6 cores, made while a 2-core run used the other two, on the first commit of the encoder, whose bench then ran steps of 5 us instead of 2 us. The flash3 sign-off alone was run once more on those 6 cores in the working tree, and its 2-core figure is the sum of its check groups in the 2-core run.
 
@@ -312,7 +350,7 @@ The flash3 sign-off of this step (eight cells, 73 runs of the slice bench, 109 r
 
 The projection does not fit the 22 minutes of flash3 on 2 cores, by nearly double. Its large parts are the dc runs, the ramps and the two faults that rerun them; the input stage's and the encoder's own shares are about 2 minutes together. The dc bench of the whole ADC must take fewer points than the slice bench's search does for each threshold (for example one shared coarse sweep each way, a bisection stop at 0.002 IREF and approach sweeps of fewer steps), and the ramp cannot be as slow as the plan's lag of 0.05 LSB asks while the comparison node swings unclamped (design review, CS3 and CS5). Both are to be measured on extracted netlists before those benches are sized.
 
-## 10 Repository
+## 11 Repository
 
 The folders are listed in the following table.
 
