@@ -321,34 +321,17 @@ The faults of the specification are planted as patches and caught by the same ru
 
 ## 10 Run Times
 
-The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured on clean clones with the locked specification beside them and an empty HOME on 2026-12-23 by `.ci/run`, which prints the first two, once on all 8 cores of this machine (`nproc` = 8) and once held to 2 cores with `taskset -c 0,1`. The first column is a run held to 6 cores, made while a 2-core run used the other two, on the first commit of the encoder, whose bench then ran steps of 5 us instead of 2 us. The flash3 sign-off alone was run once more on those 6 cores in the working tree, and its 2-core figure is the sum of its check groups in the 2-core run.
+The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured by `.ci/run` on a clean clone of commit 0081a3d, with the locked specification beside it and an empty HOME, held to 2 cores of this machine (`nproc` = 8) with `taskset -c 0,1`, on 2026-12-23. The group times are those that signoff printed in the same run.
 
-| Run | 6 cores | 2 cores |
-|---|---|---|
-| `make` from a clean clone | 26 s | 26 s |
-| `make test` (tcltest suites and both sign-offs) | 195 s | 294 s |
-| `signoff run signoff/prims.toml` alone | 23 s | 27 s (previous step) |
-| `signoff run signoff/flash3.toml` alone | 83 s | about 220 s |
-| whole `.ci/run` | 221 s | 319 s |
-| `make mismatch` (outside CI, one core, earlier step) | 223 s | |
+| Run | 2 cores |
+|---|---|
+| `make` from a clean clone | 19 s |
+| `make test` (tcltest suites, both sign-offs and the suites that read them) | 874 s |
+| prims sign-off: spec 15 s, drc 16 s, lvs and pex 20 s, fault 5 s | about 1 min |
+| flash3 sign-off: drc 10 s, lvs and pex 25 s, spec 648 s, faults 58 s | about 12.4 min |
+| whole `.ci/run` | 14 min 53 s |
 
-The prims run stays well within its 2 minutes. frontend and bias are not built yet, so their shares are not measured.
-
-The flash3 sign-off of this step (eight cells, 73 runs of the slice bench, 109 runs of the input stage's three benches, 3 runs of the encoder bench and two faults) took 83 s on 6 cores and about 220 s on 2. One run of the slice bench takes 1.7 s on one thread: 360 DC points of two slices of 72 devices in all, after 0.24 s of loading the models. Of the input stage's benches, one input_dc run (161 DC points) takes about 0.5 s, one input_step run (18 transients of 121 us) 17.6 s, one loop run 1.3 s and one encoder run (14 DC words, 14 transients of 2 us) about 10 s, on one thread (`signoff sim`, 2026-12-23). Three DC sweeps of 321 points with 1, 4 and 8 copies of slice 7 took 0.51 s, 1.47 s and 2.83 s, so a DC point costs about linearly more with the size of the circuit, and the bench's points, each a fresh start of a sweep near a fold, cost about nine times an easy one. The whole flash3 configuration is projected from these in the following table, for about 360 devices, a dc run of about 850 points (one coarse sweep each way and bisection of seven thresholds each way), and the ramp at about 9 ms per simulated microsecond (Design Review of the Architecture, section 3).
-
-| Part of the flash3 sign-off | Runs | One run, one thread | On 2 cores |
-|---|---|---|---|
-| slice rows and the slice fault (measured) | 73 and 27 | 1.3 s | 1.1 min |
-| input stage rows and the input fault (measured) | 109 and 3 | 0.5 s to 17.6 s | 1.8 min |
-| encoder rows (measured) | 3 | 10 s | 0.3 min |
-| dc bench: inl grid, inl_mc, the iref points of the model row | 73 | about 20 s | about 12 min |
-| ramp bench, lag under 0.05 LSB: about 38 ms of ramp per run (design review, CS5) | 3 | about 340 s | about 8.5 min |
-| step bench of the ADC and the behavioural model | about 20 | 2 s to 20 s | about 1 min |
-| DRC, LVS and extraction of the ADC | | | about 1 min |
-| faults: bit 4 with three units (the 27 points of inl), hysteresis removed (3 ramps and 3 dc runs), input short, spacing | | | about 15 min |
-| total | | | about 42 min |
-
-The projection does not fit the 22 minutes of flash3 on 2 cores, by nearly double. Its large parts are the dc runs, the ramps and the two faults that rerun them; the input stage's and the encoder's own shares are about 2 minutes together. The dc bench of the whole ADC must take fewer points than the slice bench's search does for each threshold (for example one shared coarse sweep each way, a bisection stop at 0.002 IREF and approach sweeps of fewer steps), and the ramp cannot be as slow as the plan's lag of 0.05 LSB asks while the comparison node swings unclamped (design review, CS3 and CS5). Both are to be measured on extracted netlists before those benches are sized.
+The flash3 sign-off fits its 22 minutes. Its spec group runs the slice, input stage and encoder benches as before, and the dc bench of the whole ADC 73 times: 27 points of inl, 40 samples of inl_mc (which loop_offset_mc and inl_k2_mc to inl_k6_mc share) and the IREF points of the stretch rows. One dc run takes about 9 s on one thread at tt and up to about 65 s at ff, 85 C, 1.5 V, where the encoder's off devices slow the Newton iterations (runs of the schematic netlist while the bench was written). The fault bit4_three_units, once its entry is added, reruns the 27 points of inl, about 5 more minutes on 2 cores by the same figures, which still fits. The ramp, step and behavioural benches are not built yet; the plan's projection for them (about 10 minutes with the ramp at a lag of 0.05 LSB, design review, section 4, CS5) does not fit beside this in 22 minutes, so the ramp must be shorter than that lag asks. frontend and bias are not built yet, so their shares are not measured.
 
 ## 11 Repository
 
