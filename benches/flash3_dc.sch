@@ -140,6 +140,7 @@ let reach         = 0.5
 let traverse_step = 0.02
 let traverse_most = 40
 let rearm         = 5
+let rise_steps    = 12
 let seed          = 0.125
 
 * The second supply moves the thresholds by a few hundredths of an LSB.
@@ -304,6 +305,9 @@ foreach pass 1 2
       end
     end
     let traverse[0] = 0
+    if rising
+      let traverse[0] = rise_steps
+    end
     if rising eq 0
       foreach k 1 2 3 4 5 6 7
         if (up_state[$k] gt 0) and (down_state[$k] gt 0)
@@ -344,17 +348,22 @@ foreach pass 1 2
       let group_enter[0] = previous
       let group_open[0] = previous
       let group_close[0] = previous
-      * An up group starts a coarse step below the comparator's up and down
-      * brackets, so a comparator that tripped in the window of the group
-      * before it, as one whose threshold lies next to its neighbour's
-      * does, is low again
+      * An up group that must come down to its window first goes a coarse
+      * step below the comparator's up and down brackets, so a comparator
+      * that tripped in the window of the group before it, as one whose
+      * threshold lies next to its neighbour's does, is low again. It then
+      * climbs to the window in small steps, because a large step into the
+      * hysteresis band can land on the high state.
       if state and rising
-        let group_enter[0] = up_low[$k] - coarse
-        if (down_state[$k] gt 0) and (down_low[$k] lt up_low[$k])
-          let group_enter[0] = down_low[$k] - coarse
-        end
-        if group_enter lt 0
-          let group_enter[0] = 0
+        let group_enter[0] = up_low[$k]
+        if previous gt up_low[$k]
+          let group_enter[0] = up_low[$k] - coarse
+          if (down_state[$k] gt 0) and (down_low[$k] lt up_low[$k])
+            let group_enter[0] = down_low[$k] - coarse
+          end
+          if group_enter lt 0
+            let group_enter[0] = 0
+          end
         end
         let group_open[0] = up_low[$k]
         let group_close[0] = up_high[$k]

@@ -32,7 +32,7 @@ The configurations of this step are listed in the following table. The sweep cel
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
 | prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_pdense_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
-| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference, flash3_hyst, flash3 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, input_offset, input_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle, inl, inl_mc, supply, area, slice_hysteresis_min, loop_offset, loop_offset_mc; stretch rows gain, hysteresis, inl_iref_1n, inl_iref_50n, vdd_shift, inl_k2_mc to inl_k6_mc, slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n and loop_phase_margin_50n; faults comparator_no_hysteresis, input_no_floor, comparator_input_vss and diffusion_spacing | OPEN: the ramp, step and model rows wait for their benches, and the area row is missed |
+| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference, flash3_hyst, flash3 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, input_offset, input_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle, inl, inl_mc, supply, area, slice_hysteresis_min, loop_offset, loop_offset_mc; stretch rows gain, hysteresis, inl_iref_1n, inl_iref_50n, vdd_shift, inl_k2_mc to inl_k6_mc, slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n and loop_phase_margin_50n; faults comparator_no_hysteresis, input_no_floor, comparator_input_vss, diffusion_spacing and bit4_three_units | OPEN: the ramp, step and model rows wait for their benches, and the area row is missed |
 
 ## 3 Library
 
@@ -317,7 +317,7 @@ tests/signoff_inl_mc.test compares the INL spread of the inner thresholds over t
 
 tests/signoff_dc_hand.test compares the thresholds at tt, 27 C, 1.2 V with a hand calculation. Threshold k is where input copy k sinks what reference output k sources, k rp / rn(k), less half the hysteresis current of 0.1 IREF. rp and rn(k) are the currents of a p unit and an n copy with their drains at the comparison node over those of their diodes, from three operating points, with the node at the gate voltage where the first stage's N1 sinks the current of its starved load. By hand the thresholds are 0.946, 1.952, 2.962, 3.974, 4.988, 6.003 and 7.019 IREF, and on the bench 0.929, 1.951, 2.976, 4.002, 5.031, 6.063 and 7.096 IREF. The test allows 0.15 IREF at each threshold. The hand figure leaves out the driver's offset and the pin floor, and it finds half of the bench's gain error of 2.8 %.
 
-The faults of the specification are planted as patches and caught by the same run. comparator_input_vss joins the comparator's input track to its VSS track with a metal3 strip in the layout only, and lvs fails for the comparator, both slices and flash3. diffusion_spacing paints p diffusion 0.22 um below a dummy of the reference array, and drc fails in KLayout (difftap.3) and in Magic (diff/tap.3). bit4_three_units draws output 4 of the reference array with three units in layout and schematic alike, so T4 falls on T3, and inl must fail. Run with `signoff sim signoff/flash3.toml dc` on a patched copy (2026-12-23, outside CI), 26 of the 27 points of inl read about 1.0 LSB, but at ss, 85 C, 1.5 V the bench reports T4's up threshold as not found: T4 was still high where the path entered its window. A row with a point that gives no value is not a catch for signoff, so the fault has no [[fault]] entry yet and stays listed in signoff/pending. Two changes to the search came from this fault: an up group now starts a coarse step below both brackets of its comparator, and a down group five traverse steps above its refined up threshold, so that a comparator that switched in its neighbour's window is reset. The figures of the nominal design did not change with them.
+The faults of the specification are planted as patches and caught by the same run. comparator_input_vss joins the comparator's input track to its VSS track with a metal3 strip in the layout only, and lvs fails for the comparator, both slices and flash3. diffusion_spacing paints p diffusion 0.22 um below a dummy of the reference array, and drc fails in KLayout (difftap.3) and in Magic (diff/tap.3). bit4_three_units draws output 4 of the reference array with three units in layout and schematic alike, so T4 falls on T3, and inl must fail. Run with `signoff sim signoff/flash3.toml dc` on a patched copy (2026-12-23, outside CI), every one of the 27 points of inl reads 1.005 LSB to 1.012 LSB. Three changes to the search came from this fault. An up group that must come down to its window first goes a coarse step below both brackets of its comparator and climbs back in 12 small steps, and a down group starts five traverse steps above its refined up threshold, so that a comparator that switched in its neighbour's window is reset. A large step into the hysteresis band had landed a comparator on its high state. The figures of the nominal design did not change with them. Two thresholds that lie close together still defeat the down path in 3 of the 40 mismatch samples of the patched copy (T4 did not fall inside its window), so the bench can report no figure for a converter that has lost a code.
 
 ## 10 Run Times
 
