@@ -321,17 +321,17 @@ The faults of the specification are planted as patches and caught by the same ru
 
 ## 10 Run Times
 
-The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured by `.ci/run` on a clean clone of commit 0081a3d, with the locked specification beside it and an empty HOME, held to 2 cores of this machine (`nproc` = 8) with `taskset -c 0,1`, on 2026-12-23. The group times are those that signoff printed in the same run.
+The CI budget is 60 minutes on 2 cores, counted by runs in the plan: set-up and build 10 minutes, flash3 22, frontend 15, bias 6, prims 2 and 5 of margin. The times below were measured by `.ci/run` on a clean clone of commit 181864a, with the locked specification beside it and an empty HOME, held to 2 cores of this machine (`nproc` = 8) with `taskset -c 0,1`, on 2026-12-23. The group times are those that signoff printed in the same run.
 
 | Run | 2 cores |
 |---|---|
-| `make` from a clean clone | 19 s |
-| `make test` (tcltest suites, both sign-offs and the suites that read them) | 874 s |
-| prims sign-off: spec 15 s, drc 16 s, lvs and pex 20 s, fault 5 s | about 1 min |
-| flash3 sign-off: drc 10 s, lvs and pex 25 s, spec 648 s, faults 58 s | about 12.4 min |
-| whole `.ci/run` | 14 min 53 s |
+| `make` from a clean clone | 18 s |
+| `make test` (tcltest suites, both sign-offs and the suites that read them) | 1269 s |
+| prims sign-off: spec 15 s, drc 16 s, lvs and pex 20 s, fault 7 s | about 1 min |
+| flash3 sign-off: drc 10 s, lvs and pex 24 s, spec 657 s, faults 462 s | about 19.2 min |
+| whole `.ci/run` | 21 min 27 s |
 
-The flash3 sign-off fits its 22 minutes. Its spec group runs the slice, input stage and encoder benches as before, and the dc bench of the whole ADC 73 times: 27 points of inl, 40 samples of inl_mc (which loop_offset_mc and inl_k2_mc to inl_k6_mc share) and the IREF points of the stretch rows. One dc run takes about 9 s on one thread at tt and up to about 65 s at ff, 85 C, 1.5 V, where the encoder's off devices slow the Newton iterations (runs of the schematic netlist while the bench was written). The fault bit4_three_units, once its entry is added, reruns the 27 points of inl, about 5 more minutes on 2 cores by the same figures, which still fits. The ramp, step and behavioural benches are not built yet; the plan's projection for them (about 10 minutes with the ramp at a lag of 0.05 LSB, design review, section 4, CS5) does not fit beside this in 22 minutes, so the ramp must be shorter than that lag asks. frontend and bias are not built yet, so their shares are not measured.
+The flash3 sign-off fits its 22 minutes, with under 3 minutes to spare. Its spec group runs the slice, input stage and encoder benches as before, and the dc bench of the whole ADC 73 times: 27 points of inl, 40 samples of inl_mc (which loop_offset_mc and inl_k2_mc to inl_k6_mc share) and the IREF points of the stretch rows. One dc run takes about 9 s on one thread at tt and up to about 65 s at ff, 85 C, 1.5 V, where the encoder's off devices slow the Newton iterations (runs of the schematic netlist while the bench was written). The faults group is mostly bit4_three_units, which reruns the 27 points of inl. The ramp, step and behavioural benches are not built yet, and the plan's projection for them (about 10 minutes with the ramp at a lag of 0.05 LSB, design review, section 4, CS5) does not fit in what is left, so the ramp must be much shorter than that lag asks and the dc bench's slow hot corners must be made faster. frontend and bias are not built yet, so their shares are not measured.
 
 ## 11 Repository
 
