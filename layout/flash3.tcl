@@ -138,14 +138,8 @@ proc flash3_slice {k} {
         in         [list in   ${name}_in     {IIN X VSS}] \
         hyst       [list hyst ${name}_hyst   {IB VSS}] \
         comparator [list comp flash3_comparator {X IREF IB T VDD VSS}]]
-    set above {}
-    foreach part $top {
-        lappend above $block($part)
-    }
-    set below {}
-    foreach part $bottom {
-        lappend below $block($part)
-    }
+    set above [lmap part $top {set block($part)}]
+    set below [lmap part $bottom {set block($part)}]
     sikmir::assemble $name {IIN IREF T VDD VSS} $above $below
     puts "flash3: $name with reference rows $ref_rows, input rows $in_rows, hysteresis rows $hyst_rows;\
         above the channel $top, below it $bottom"
@@ -251,14 +245,8 @@ proc flash3_input {} {
         copies  {copies  flash3_input_copies  {G C1 C2 C3 C4 C5 C6 C7 VSS}}
         driver  {driver  flash3_input_driver  {IIN PB G G VDD VSS}}
     }
-    set above {}
-    foreach part $top {
-        lappend above $block($part)
-    }
-    set below {}
-    foreach part $bottom {
-        lappend below $block($part)
-    }
+    set above [lmap part $top {set block($part)}]
+    set below [lmap part $bottom {set block($part)}]
     sikmir::assemble flash3_input {IIN PB C1 C2 C3 C4 C5 C6 C7 VDD VSS} $above $below
     puts "flash3: flash3_input with copy rows $copy_rows; above the channel $top, below it $bottom"
     return flash3_input
@@ -338,14 +326,8 @@ proc flash3_encoder {} {
         lappend sizes $part [bounds_size flash3_encoder_$part]
     }
     lassign [best_split $sizes $channel] area top bottom
-    set above {}
-    foreach part $top {
-        lappend above $block($part)
-    }
-    set below {}
-    foreach part $bottom {
-        lappend below $block($part)
-    }
+    set above [lmap part $top {set block($part)}]
+    set below [lmap part $bottom {set block($part)}]
     sikmir::assemble flash3_encoder {T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 VDD VSS} $above $below
     puts "flash3: flash3_encoder, above the channel $top, below it $bottom"
     return flash3_encoder
@@ -385,14 +367,8 @@ proc flash3_top {} {
         lappend sizes $part [bounds_size [lindex $block($part) 1]]
     }
     lassign [best_split $sizes $channel] area top bottom
-    set above {}
-    foreach part $top {
-        lappend above $block($part)
-    }
-    set below {}
-    foreach part $bottom {
-        lappend below $block($part)
-    }
+    set above [lmap part $top {set block($part)}]
+    set below [lmap part $bottom {set block($part)}]
     sikmir::assemble flash3 {IIN IREF T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 VDD VSS} $above $below
     puts "flash3: flash3 with hysteresis rows $hyst_rows; above the channel $top, below it $bottom"
     return flash3

@@ -170,6 +170,12 @@ proc compare {output names sizes} {
     return [list $rows $worst]
 }
 
+# 1 when a relative deviation lies within the tolerance
+proc within {deviation} {
+    variable tolerance
+    expr {abs($deviation) <= $tolerance}
+}
+
 proc printed {pairs} {
     set text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
     foreach {name value} $pairs {
@@ -262,8 +268,8 @@ test reference_mc-2.4 {a garbled output current fails} -setup {
 } -result {ngspice output has a garbled value for vm2_1#branch: '1e-8q'}
 
 test reference_mc-2.5 {tolerance: just inside and just past 25 %} -body {
-    list [expr {abs(0.2499) <= $tolerance}] [expr {abs(-0.2501) <= $tolerance}]
-} -result {1 0}
+    list [within 0.2499] [within -0.2499] [within 0.2501] [within -0.2501]
+} -result {1 1 0 0}
 
 # ------------------------------------------------------------------ Monte Carlo
 
@@ -285,7 +291,7 @@ test reference_mc-3.1 {Monte Carlo sigma of each output ratio within 25 % of the
         puts [format "reference_mc: output %d, %d copies, ratio sigma %.3f %% measured, %.3f %% predicted, %+.1f %%" \
             $k $copies [expr {100 * $sigma}] [expr {100 * $expected}] [expr {100 * $deviation}]]
     }
-    expr {abs([lindex $worst 1]) <= $tolerance}
+    within [lindex $worst 1]
 } -result 1
 
 cleanupTests
