@@ -38,17 +38,19 @@ flash3: build/sizing/units.tcl
 	test -s build/flash3/flash3_input_diode.gds -a -s build/flash3/flash3_input_copies.gds \
 	     -a -s build/flash3/flash3_input_driver.gds -a -s build/flash3/flash3_input.gds
 	test -s build/flash3/flash3_encoder.gds -a -s build/flash3/flash3_reference.gds
-	test -s build/flash3/flash3_hyst.gds -a -s build/flash3/flash3.gds
+	test -s build/flash3/flash3_hyst.gds -a -s build/flash3/flash3_cascode.gds -a -s build/flash3/flash3.gds
 
 benches: build/benches/mirrors.spice build/benches/slice.spice build/benches/input_dc.spice \
          build/benches/input_step.spice build/benches/input_loop.spice build/benches/enc.spice \
+         build/benches/flash3_step.spice \
          build/benches/flash3_dc.spice
 
 schematics: build/schematics/flash3_comparator.spice build/schematics/flash3_slice_1.spice \
             build/schematics/flash3_slice_7.spice build/schematics/flash3_input_diode.spice \
             build/schematics/flash3_input_copies.spice build/schematics/flash3_input_driver.spice \
             build/schematics/flash3_input.spice build/schematics/flash3_encoder.spice \
-            build/schematics/flash3_reference.spice build/schematics/flash3_hyst.spice \
+            build/schematics/flash3_reference.spice build/schematics/flash3_cascode.spice \
+            build/schematics/flash3_hyst.spice \
             build/schematics/flash3.spice
 
 build/benches/%.spice: benches/%.sch $(wildcard cells/*.sym)
@@ -63,12 +65,21 @@ build/schematics/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 
 # ---------------------------------------------------------------- tests and sign-off
 
+# The tcltest and Magic suites run beside the sign-offs, which read nothing
+# that they write; their logs are printed once all have ended.
 test: all
 	@status=0; \
-	tclsh tests/all.tcl || status=1; \
-	$(MAGIC) tests/all.tcl magic < /dev/null || status=1; \
+	mkdir -p build/tests; \
+	( tclsh tests/all.tcl > build/tests/suites_tclsh.log 2>&1; echo $$? > build/tests/suites_tclsh.status ) & \
+	( $(MAGIC) tests/all.tcl magic < /dev/null > build/tests/suites_magic.log 2>&1; \
+	  echo $$? > build/tests/suites_magic.status ) & \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	wait; \
+	for suite in tclsh magic; do \
+	    cat build/tests/suites_$$suite.log; \
+	    [ "$$(cat build/tests/suites_$$suite.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	tclsh tests/all.tcl signoff || status=1; \
 	echo "---------------------------------------------------------------- signoff/pending"; \

@@ -128,8 +128,14 @@ set numdgt=9
 * iterations. At the default limit of 50 ngspice falls back to a full
 * operating point there, which costs several times more.
 option itl2=500
+* Keep the default Sparse 1.3 solver. KLU (option klu) runs the searches
+* about 1.2 times faster, but it moves some thresholds by a search step and
+* loses the search of a comparator at some points of ss and ff.
 
 * search settings, in IREF
+* Each refinement window reaches overrun past both ends of the bracket the
+* sweep before found, because a threshold at a bracket end can cross a step
+* later along another path, which lost T4 and T5 of one mismatch sample.
 let top           = 8
 let coarse        = 0.25
 let grid          = 33
@@ -141,6 +147,7 @@ let traverse_step = 0.02
 let traverse_most = 40
 let rearm         = 5
 let rise_steps    = 12
+let overrun       = 0.01
 let seed          = 0.125
 
 * The second supply moves the thresholds by a few hundredths of an LSB.
@@ -291,13 +298,13 @@ foreach pass 1 2
       let window[0] = 1
       foreach k 1 2 3 4 5 6 7
         if (up_state[$k] gt 0) and ($stage eq 2)
-          let span[0] = ceil((up_high[$k] - up_low[$k]) / resolution - 1e-6)
+          let span[0] = ceil((up_high[$k] - up_low[$k] + 2 * overrun) / resolution - 1e-6)
           if span gt window
             let window[0] = span
           end
         end
         if (down_state[$k] gt 0) and ($stage eq 4)
-          let span[0] = ceil((down_high[$k] - down_low[$k]) / resolution - 1e-6)
+          let span[0] = ceil((down_high[$k] - down_low[$k] + 2 * overrun) / resolution - 1e-6)
           if span gt window
             let window[0] = span
           end
@@ -355,8 +362,8 @@ foreach pass 1 2
       * climbs to the window in small steps, because a large step into the
       * hysteresis band can land on the high state.
       if state and rising
-        let group_enter[0] = up_low[$k]
-        if previous gt up_low[$k]
+        let group_enter[0] = up_low[$k] - overrun
+        if previous gt up_low[$k] - overrun
           let group_enter[0] = up_low[$k] - coarse
           if (down_state[$k] gt 0) and (down_low[$k] lt up_low[$k])
             let group_enter[0] = down_low[$k] - coarse
@@ -365,8 +372,8 @@ foreach pass 1 2
             let group_enter[0] = 0
           end
         end
-        let group_open[0] = up_low[$k]
-        let group_close[0] = up_high[$k]
+        let group_open[0] = up_low[$k] - overrun
+        let group_close[0] = up_high[$k] + overrun
       end
       * A down group starts a few traverse steps above the refined up
       * threshold, so a comparator that fell in the window of the group
@@ -374,8 +381,8 @@ foreach pass 1 2
       * states can move by a few hundredths of IREF
       if state and (rising eq 0)
         let group_enter[0] = up_high[$k] + rearm * traverse_step
-        let group_open[0] = down_high[$k]
-        let group_close[0] = down_low[$k]
+        let group_open[0] = down_high[$k] + overrun
+        let group_close[0] = down_low[$k] - overrun
       end
       alter Vpath_link$k dc = $&group_start
       alter Vpath_traverse$k dc = $&group_enter

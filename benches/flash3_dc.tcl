@@ -6,8 +6,6 @@
 source [file join [file dirname [file normalize [info script]]] post_log.tcl]
 
 namespace eval ::flash3_dc {
-    variable comparators 7
-    variable top         8.0
     variable resolution  0.002
     variable tolerance   1e-6
 }
@@ -84,7 +82,7 @@ proc ::flash3_dc::parse {text} {
                 pin    [real $pin "pin voltage of sweep $name" $number]]
 
         } elseif {$keyword eq "dc_threshold"} {
-            if {![regexp {^dc_threshold\s+([1-9])\s+(up|down)\s+(\S+)\s+(.*)$} $line -> k direction supply rest]} {
+            if {![regexp {^dc_threshold\s+([1-9][0-9]*)\s+(up|down)\s+(\S+)\s+(.*)$} $line -> k direction supply rest]} {
                 fail "cannot read line $number: expected 'dc_threshold K up|down VDD VALUE', got '$line'"
             }
             set supply [real $supply "supply of T$k $direction" $number]
@@ -128,9 +126,29 @@ proc ::flash3_dc::check_setup {setup} {
     }
 }
 
+# Comparators named in the log. A log that lacks every line of its top
+# comparator would read as a smaller converter, so the count must be one
+# less than a power of two.
+proc ::flash3_dc::comparators {thresholds} {
+    set count 0
+    foreach key [dict keys $thresholds] {
+        set count [expr {max($count, [lindex $key 0])}]
+    }
+    if {$count == 0} {
+        fail "the log has no threshold"
+    }
+    if {$count < 3} {
+        fail "the log names only comparators 1 to $count, too few for an endpoint line"
+    }
+    if {(($count + 1) & $count) != 0} {
+        fail "the log names comparators 1 to $count, not 2^b - 1 of them, so a comparator is missing"
+    }
+    return $count
+}
+
 # One threshold by comparator, direction and supply, inside the swept range
-proc ::flash3_dc::threshold {thresholds k direction supply} {
-    variable top
+# of 0 to N + 1 IREF
+proc ::flash3_dc::threshold {thresholds k direction supply top} {
     set key [list $k $direction [format %.6g $supply]]
     if {![dict exists $thresholds $key]} {
         fail "T$k $direction threshold at [format %g $supply] V is missing from the log"
@@ -144,8 +162,7 @@ proc ::flash3_dc::threshold {thresholds k direction supply} {
 
 # Sweeps at the run's own supply. The second supply's sweeps only place its
 # down thresholds, so its currents and pin voltages belong to no figure.
-proc ::flash3_dc::own_sweeps {sweeps vdd} {
-    variable top
+proc ::flash3_dc::own_sweeps {sweeps vdd top} {
     variable tolerance
     set own {}
     foreach sweep $sweeps {
@@ -171,35 +188,40 @@ proc ::flash3_dc::own_sweeps {sweeps vdd} {
 
 # Figure name and value pairs, in the order they are printed
 proc ::flash3_dc::figures {text} {
-    variable comparators
     variable resolution
     set log [parse $text]
     set setup [dict get $log setup]
     check_setup $setup
     dict with setup {}
     set thresholds [dict get $log thresholds]
+    set comparators [comparators $thresholds]
+    set top [expr {$comparators + 1.0}]
 
-    # mean thresholds and gaps at the run's supply
+    # mean thresholds, gaps and overdrives at the run's supply
     set means {}
     set gaps {}
     set shifts {}
+    set overdrives_up {}
+    set overdrives_down {}
     for {set k 1} {$k <= $comparators} {incr k} {
-        set up   [threshold $thresholds $k up $vdd]
-        set down [threshold $thresholds $k down $vdd]
+        set up   [threshold $thresholds $k up $vdd $top]
+        set down [threshold $thresholds $k down $vdd $top]
         if {$down > $up + $resolution} {
             fail "T$k: down threshold $down IREF is above up threshold $up IREF by more than the search's resolution, so its sense is swapped"
         }
         lappend means [expr {($up + $down) / 2.0}]
         lappend gaps  [expr {$up - $down}]
-        set moved [threshold $thresholds $k down $second]
+        set moved [threshold $thresholds $k down $second $top]
         lappend shifts [expr {abs($moved - $down) / abs($second - $vdd)}]
+        lappend overdrives_up   [expr {$k + 0.5 - $up}]
+        lappend overdrives_down [expr {$down - ($k - 0.5)}]
     }
 
-    # endpoint line through thresholds 1 and 7
+    # endpoint line through thresholds 1 and N
     set first [lindex $means 0]
     set span  [expr {[lindex $means end] - $first}]
     if {$span <= 0} {
-        fail "threshold 7 ([format %g [lindex $means end]] IREF) is not above threshold 1 ([format %g $first] IREF)"
+        fail "threshold $comparators ([format %g [lindex $means end]] IREF) is not above threshold 1 ([format %g $first] IREF)"
     }
     set step [expr {$span / ($comparators - 1)}]
     set inl 0.0
@@ -211,7 +233,7 @@ proc ::flash3_dc::figures {text} {
     set gain   [expr {($step - 1.0) * 100.0}]
     set offset [expr {$first / $step - 1.0}]
 
-    set own [own_sweeps [dict get $log sweeps] $vdd]
+    set own [own_sweeps [dict get $log sweeps] $vdd $top]
     set idd [tcl::mathfunc::max {*}[lmap sweep $own {dict get $sweep idd}]]
     set pin [tcl::mathfunc::max {*}[lmap sweep $own {dict get $sweep pin}]]
     set points 0
@@ -220,16 +242,18 @@ proc ::flash3_dc::figures {text} {
     }
 
     set figures [list \
-        inl_max_lsb          $inl \
-        idd_max_ua           [expr {$idd * 1e6}] \
-        gain_error_max_pct   [expr {abs($gain)}] \
-        gain_error_pct       $gain \
-        hysteresis_max_lsb   [tcl::mathfunc::max {*}$gaps] \
-        hysteresis_min_lsb   [tcl::mathfunc::min {*}$gaps] \
-        offset_max_lsb       [expr {abs($offset)}] \
-        offset_lsb           $offset \
-        pin_headroom_min_v   [expr {$vdd - $pin}] \
-        shift_max_lsb_per_v  [tcl::mathfunc::max {*}$shifts]]
+        inl_max_lsb            $inl \
+        idd_max_ua             [expr {$idd * 1e6}] \
+        gain_error_max_pct     [expr {abs($gain)}] \
+        gain_error_pct         $gain \
+        hysteresis_max_lsb     [tcl::mathfunc::max {*}$gaps] \
+        hysteresis_min_lsb     [tcl::mathfunc::min {*}$gaps] \
+        offset_max_lsb         [expr {abs($offset)}] \
+        offset_lsb             $offset \
+        pin_headroom_min_v     [expr {$vdd - $pin}] \
+        shift_max_lsb_per_v    [tcl::mathfunc::max {*}$shifts] \
+        overdrive_up_min_lsb   [tcl::mathfunc::min {*}$overdrives_up] \
+        overdrive_down_min_lsb [tcl::mathfunc::min {*}$overdrives_down]]
     set k 0
     foreach mean $means {
         lappend figures threshold_k[incr k]_lsb $mean
@@ -238,6 +262,18 @@ proc ::flash3_dc::figures {text} {
     foreach mean $means {
         lappend figures inl_k[expr {$k + 1}]_lsb [expr {($mean - $first) / $step - $k}]
         incr k
+    }
+
+    # overdrives and hysteresis halves by threshold
+    foreach {name values} [list overdrive_up $overdrives_up overdrive_down $overdrives_down] {
+        set k 0
+        foreach value $values {
+            lappend figures ${name}_k[incr k]_lsb $value
+        }
+    }
+    set k 0
+    foreach gap $gaps {
+        lappend figures hysteresis_half_k[incr k]_lsb [expr {$gap / 2.0}]
     }
     lappend figures dc_points $points
     return $figures

@@ -95,7 +95,7 @@ C {devices/code_shown.sym} -760 260 0 0 {name=s1 only_toplevel=false value="* de
 Vbias vbias 0 \{vdd\}
 XMref pb pb vbias vbias sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
 XMtp trip pb vbias vbias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-XMtn trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12
+XMtn trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 Ehold hold 0 trip 0 1
 
 .control

@@ -23,26 +23,37 @@ C {devices/opin.sym} -900 40 0 0 {name=p12 lab=D2}
 C {devices/iopin.sym} -900 80 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -900 120 0 0 {name=p14 lab=VSS}
 C {flash3_reference.sym} -500 -300 0 0 {name=xref}
-N -600 -360 -620 -360 {lab=IREF}
-C {devices/lab_pin.sym} -620 -360 0 0 {name=l1 sig_type=std_logic lab=IREF}
-N -400 -360 -380 -360 {lab=K1}
-C {devices/lab_pin.sym} -380 -360 2 0 {name=l2 sig_type=std_logic lab=K1}
-N -400 -340 -380 -340 {lab=K2}
-C {devices/lab_pin.sym} -380 -340 2 0 {name=l3 sig_type=std_logic lab=K2}
-N -400 -320 -380 -320 {lab=K3}
-C {devices/lab_pin.sym} -380 -320 2 0 {name=l4 sig_type=std_logic lab=K3}
-N -400 -300 -380 -300 {lab=K4}
-C {devices/lab_pin.sym} -380 -300 2 0 {name=l5 sig_type=std_logic lab=K4}
-N -400 -280 -380 -280 {lab=K5}
-C {devices/lab_pin.sym} -380 -280 2 0 {name=l6 sig_type=std_logic lab=K5}
-N -400 -260 -380 -260 {lab=K6}
-C {devices/lab_pin.sym} -380 -260 2 0 {name=l7 sig_type=std_logic lab=K6}
-N -400 -240 -380 -240 {lab=K7}
-C {devices/lab_pin.sym} -380 -240 2 0 {name=l8 sig_type=std_logic lab=K7}
-N -400 -220 -380 -220 {lab=IB}
-C {devices/lab_pin.sym} -380 -220 2 0 {name=l9 sig_type=std_logic lab=IB}
-N -500 -410 -500 -430 {lab=VDD}
-C {devices/lab_pin.sym} -500 -430 1 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -600 -370 0 0 {name=l900 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -600 -350 0 0 {name=l901 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -400 -370 2 0 {name=l902 sig_type=std_logic lab=OK1}
+C {devices/lab_pin.sym} -400 -350 2 0 {name=l903 sig_type=std_logic lab=OK2}
+C {devices/lab_pin.sym} -400 -330 2 0 {name=l904 sig_type=std_logic lab=OK3}
+C {devices/lab_pin.sym} -400 -310 2 0 {name=l905 sig_type=std_logic lab=OK4}
+C {devices/lab_pin.sym} -400 -290 2 0 {name=l906 sig_type=std_logic lab=OK5}
+C {devices/lab_pin.sym} -400 -270 2 0 {name=l907 sig_type=std_logic lab=OK6}
+C {devices/lab_pin.sym} -400 -250 2 0 {name=l908 sig_type=std_logic lab=OK7}
+C {devices/lab_pin.sym} -400 -230 2 0 {name=l909 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} -500 -420 1 0 {name=l910 sig_type=std_logic lab=VDD}
+C {flash3_cascode.sym} -1300 -300 0 0 {name=xcas}
+C {devices/lab_pin.sym} -1400 -390 0 0 {name=l911 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -1400 -370 0 0 {name=l912 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -1400 -350 0 0 {name=l913 sig_type=std_logic lab=OK1}
+C {devices/lab_pin.sym} -1400 -330 0 0 {name=l914 sig_type=std_logic lab=OK2}
+C {devices/lab_pin.sym} -1400 -310 0 0 {name=l915 sig_type=std_logic lab=OK3}
+C {devices/lab_pin.sym} -1400 -290 0 0 {name=l916 sig_type=std_logic lab=OK4}
+C {devices/lab_pin.sym} -1400 -270 0 0 {name=l917 sig_type=std_logic lab=OK5}
+C {devices/lab_pin.sym} -1400 -250 0 0 {name=l918 sig_type=std_logic lab=OK6}
+C {devices/lab_pin.sym} -1400 -230 0 0 {name=l919 sig_type=std_logic lab=OK7}
+C {devices/lab_pin.sym} -1400 -210 0 0 {name=l920 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} -1200 -390 2 0 {name=l921 sig_type=std_logic lab=K1}
+C {devices/lab_pin.sym} -1200 -370 2 0 {name=l922 sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} -1200 -350 2 0 {name=l923 sig_type=std_logic lab=K3}
+C {devices/lab_pin.sym} -1200 -330 2 0 {name=l924 sig_type=std_logic lab=K4}
+C {devices/lab_pin.sym} -1200 -310 2 0 {name=l925 sig_type=std_logic lab=K5}
+C {devices/lab_pin.sym} -1200 -290 2 0 {name=l926 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} -1200 -270 2 0 {name=l927 sig_type=std_logic lab=K7}
+C {devices/lab_pin.sym} -1300 -440 1 0 {name=l928 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1300 -160 3 0 {name=l929 sig_type=std_logic lab=VSS}
 C {flash3_hyst.sym} -500 100 0 0 {name=xhyst}
 N -600 100 -620 100 {lab=IB}
 C {devices/lab_pin.sym} -620 100 0 0 {name=l11 sig_type=std_logic lab=IB}

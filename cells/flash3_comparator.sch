@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {flash3_comparator: starved current comparator with current hysteresis} -620 -480 0 0 0.5 0.5 {}
+T {flash3_comparator: starved current comparator with current hysteresis and upper clamp} -620 -480 0 0 0.5 0.5 {}
 T {stage 1} -40 -360 0 0 0.4 0.4 {}
 T {stage 2} 260 -360 0 0 0.4 0.4 {}
 T {output} 560 -360 0 0 0.4 0.4 {}
@@ -58,7 +58,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=P1 W=0.42 L=8 nf=1 mult=1 mo
 C {devices/lab_pin.sym} 60 -100 2 0 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -160 1 0 {name=l101 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -60 -100 0 0 {name=l102 sig_type=std_logic lab=PB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=N1 W=0.42 L=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=N1 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 60 100 2 0 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 160 3 0 {name=l104 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -60 100 0 0 {name=l105 sig_type=std_logic lab=X}
@@ -89,3 +89,32 @@ C {devices/lab_pin.sym} -180 380 2 0 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 440 3 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -300 380 0 0 {name=l123 sig_type=std_logic lab=Y1}
 C {devices/lab_wire.sym} -220 310 0 0 {name=l3 sig_type=std_logic lab=SH}
+T {upper clamp} 880 -360 0 0 0.4 0.4 {}
+T {NR, long and narrow and fed half of P1's current by PR,
+sits about 0.1 V above the trip point of N1. CR carries the current of CS from R onto CL, so MC
+conducts about a tenth of IREF once X reaches R.} 880 260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=PR W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l200 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 920 -70 3 0 {name=l201 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 920 -130 1 0 {name=l202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -100 2 0 {name=l203 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=NR W=0.42 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l204 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 920 70 1 0 {name=l205 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 920 130 3 0 {name=l206 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 100 2 0 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=CR W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l208 sig_type=std_logic lab=CL}
+C {devices/lab_pin.sym} 1220 -70 3 0 {name=l209 sig_type=std_logic lab=CL}
+C {devices/lab_pin.sym} 1220 -130 1 0 {name=l210 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 1220 -100 2 0 {name=l211 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=CS W=0.5 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l212 sig_type=std_logic lab=HB}
+C {devices/lab_pin.sym} 1220 70 1 0 {name=l213 sig_type=std_logic lab=CL}
+C {devices/lab_pin.sym} 1220 130 3 0 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 100 2 0 {name=l215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MC W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l216 sig_type=std_logic lab=CL}
+C {devices/lab_pin.sym} 1520 -70 3 0 {name=l217 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -130 1 0 {name=l218 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1520 -100 2 0 {name=l219 sig_type=std_logic lab=VDD}

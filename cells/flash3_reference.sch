@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {flash3_reference: p reference array, diode IN, outputs of 1 to 7 units and the hysteresis bias OUT8} -500 -400 0 0 0.5 0.5 {}
+T {flash3_reference: p reference array, diode of gate IN and drain D, outputs of 1 to 7 units and the hysteresis bias OUT8} -500 -400 0 0 0.5 0.5 {}
 T {Each output of k units is one vectored instance of k devices.
 The layout adds shorted dummies at the row ends and in a narrow row
 below and above the units, which are not drawn here.} -500 -340 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -480 -200 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -480 -240 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -480 -200 0 0 {name=p11 lab=D}
 C {devices/iopin.sym} -480 -160 0 0 {name=p2 lab=OUT1}
 C {devices/iopin.sym} -480 -120 0 0 {name=p3 lab=OUT2}
 C {devices/iopin.sym} -480 -80 0 0 {name=p4 lab=OUT3}
@@ -20,11 +21,11 @@ C {devices/iopin.sym} -480 120 0 0 {name=p9 lab=OUT8}
 C {devices/iopin.sym} -480 160 0 0 {name=p10 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD W=2.5 L=19.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -60 20 -30 {lab=VDD}
-N 20 30 20 60 {lab=IN}
+N 20 30 20 60 {lab=D}
 N -60 0 -20 0 {lab=IN}
 N 20 0 60 0 {lab=VDD}
 C {devices/lab_pin.sym} 20 -60 1 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 60 3 0 {name=l2 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 20 60 3 0 {name=l2 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 0 {name=M1 W=2.5 L=19.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -10,8 +10,13 @@ set out   build/flash3
 
 # ---------------------------------------------------------------- comparator
 
+# N1 is short and wide, so that its trip point lies low and a down step
+# swings the node little. NR, long and narrow and fed half of P1's current
+# by PR, sits about 0.1 V above that trip point, and the clamp MC, biased
+# from its replica CR, sinks what the reference outputs leave once X rises
+# past NR's voltage.
 set comparator_devices {
-    {N1   n 0.42 12   Y1 X  VSS}
+    {N1   n 1    1    Y1 X  VSS}
     {P1   p 0.42 8    Y1 PB VDD}
     {NHO  n 0.5  4    X  HB SH}
     {NHS  n 0.42 8    SH Y1 VSS}
@@ -19,6 +24,11 @@ set comparator_devices {
     {P2   p 0.42 8    Y2 PB VDD}
     {N3   n 0.42 0.5  T  Y2 VSS}
     {P3   p 0.42 2    T  Y2 VDD}
+    {PR   p 0.42 16   R  PB VDD}
+    {NR   n 0.42 20   R  R  VSS}
+    {CR   p 4    2    CL CL R}
+    {CS   n 0.5  4    CL HB VSS}
+    {MC   p 4    2    VSS CL X}
 }
 
 proc flash3_comparator {} {
@@ -84,80 +94,12 @@ proc bounds_size {cell} {
     list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
-# Rows of the three mirrors and the blocks above and below the channel that
-# give the smallest slice, tried over every choice
-proc slice_plan {k} {
-    global sizing
-    set units [expr {$k + 2}]
-    set ref_rows {}
-    for {set rows 1} {$rows <= min(3, $units)} {incr rows} {
-        lappend ref_rows $rows
-    }
-    set size(ref)  [ringed_sizes p $sizing(p,w) $sizing(p,l) [list 1 $k 1] $ref_rows]
-    set size(in)   [ringed_sizes n $sizing(n,w) $sizing(n,l) {1 1} {1 2}]
-    set size(hyst) [ringed_sizes n 0.5 4 {10} {1 2 3}]
-    set comparator [bounds_size flash3_comparator]
-    # seven lines: IIN IREF X IB T VDD VSS
-    set channel [expr {$sikmir::line_p * 8}]
-
+# Row count of least ringed area of a dense mirror; rows that put a row out
+# of the ring's latch-up reach are refused by the generator and skipped
+proc dense_rows {type w l ratios args} {
     set best ""
-    foreach {ref_r ref_wh} $size(ref) {
-        foreach {in_r in_wh} $size(in) {
-            foreach {hyst_r hyst_wh} $size(hyst) {
-                set sizes [list ref $ref_wh in $in_wh hyst $hyst_wh comparator $comparator]
-                lassign [best_split $sizes $channel] area top bottom
-                if {$best eq "" || $area < $best - 1e-6} {
-                    set best $area
-                    set plan [list $ref_r $in_r $hyst_r $top $bottom]
-                }
-            }
-        }
-    }
-    return $plan
-}
-
-# flash3_slice K: the reference output of K units, one input copy, the
-# hysteresis diode and the comparator, joined through one channel
-proc flash3_slice {k} {
-    global sizing
-    set name flash3_slice_$k
-    if {"flash3_comparator" ni [cellname list allcells]} {
-        flash3_comparator
-    }
-    lassign [slice_plan $k] ref_rows in_rows hyst_rows top bottom
-
-    sikmir::mirror p $sizing(p,w) $sizing(p,l) [list 1 $k 1] -name ${name}_ref -rows $ref_rows -sensitive 1
-    sikmir::guard_ring ${name}_ref
-    sikmir::mirror n $sizing(n,w) $sizing(n,l) {1 1} -name ${name}_in -rows $in_rows -sensitive 1
-    sikmir::guard_ring ${name}_in
-    sikmir::mirror n 0.5 4 {10} -name ${name}_hyst -rows $hyst_rows -sensitive 1
-    sikmir::guard_ring ${name}_hyst
-
-    array set block [list \
-        ref        [list ref  ${name}_ref    {IREF X IB VDD}] \
-        in         [list in   ${name}_in     {IIN X VSS}] \
-        hyst       [list hyst ${name}_hyst   {IB VSS}] \
-        comparator [list comp flash3_comparator {X IREF IB T VDD VSS}]]
-    set above [lmap part $top {set block($part)}]
-    set below [lmap part $bottom {set block($part)}]
-    sikmir::assemble $name {IIN IREF T VDD VSS} $above $below
-    puts "flash3: $name with reference rows $ref_rows, input rows $in_rows, hysteresis rows $hyst_rows;\
-        above the channel $top, below it $bottom"
-    return $name
-}
-
-# ---------------------------------------------------------------- reference array
-
-# The dense mirror in the row count of least ringed area. Output k sources
-# k IREF into comparison node k, and OUT8 feeds the hysteresis diode. Too many rows put
-# the middle row beyond the latch-up reach of the ring, and the generator
-# refuses them.
-proc flash3_reference {} {
-    global sizing
-    set ratios {1 1 2 3 4 5 6 7 1}
-    set best ""
-    for {set rows 2} {$rows <= 8} {incr rows} {
-        if {[catch {sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) $ratios -name flash3_trial -rows $rows}]} {
+    for {set rows 1} {$rows <= min(8, [tcl::mathop::+ {*}$ratios])} {incr rows} {
+        if {[catch {sikmir::dense_mirror $type $w $l $ratios -name flash3_trial -rows $rows {*}$args}]} {
             continue
         }
         sikmir::guard_ring flash3_trial
@@ -169,10 +111,107 @@ proc flash3_reference {} {
         }
     }
     if {$best eq ""} {
-        error "no row count gives a reference array"
+        error "no row count gives a dense $type mirror of ratios $ratios"
     }
-    sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) $ratios -name flash3_reference -rows $chosen -sensitive 1
+    return [list $chosen $best]
+}
+
+# Cascodes of the reference outputs and of the diode, and their bias. The
+# diode's cascode CD takes the diode's drain D to the gate line IN, so the
+# diode and every output unit sit at one drain voltage, about 0.15 V below
+# VDD. Output k of the array (OKk, k units) feeds comparison node Kk through
+# k cascode units in parallel. CB, a long p diode carrying four hysteresis
+# units of current (CI), sets VCP; a shorter CB or less current left the
+# units 60 mV from VDD at ff, 85 C, where they are no longer saturated.
+# HB is fed by an output that is not cascoded, so the bias does not wait for
+# the cascodes it sets.
+proc flash3_cascode {name counts} {
+    set unit_w 2.5
+    set unit_l 2
+    set devices [list [list CB p 0.42 16 VCP VCP VDD]]
+    foreach unit {1 2 3 4} {
+        lappend devices [list CI$unit n 0.5 4 VCP HB VSS]
+    }
+    lappend devices [list CD p $unit_w $unit_l IN VCP D]
+    set ports {IN D}
+    foreach count $counts index [sikmir::lsequence [llength $counts]] {
+        set k [expr {$index + 1}]
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            lappend devices [list C${k}_$unit p $unit_w $unit_l K$k VCP OK$k]
+        }
+        lappend ports OK$k K$k
+    }
+    lappend ports HB VDD VSS
+    sikmir::devices $name $ports $devices
+}
+
+# flash3_slice K: the reference output of K units with its cascode, one
+# input copy, the hysteresis diode and the comparator, joined through one
+# channel, in the split and row counts of least area
+proc flash3_slice {k} {
+    global sizing
+    set name flash3_slice_$k
+    if {"flash3_comparator" ni [cellname list allcells]} {
+        flash3_comparator
+    }
+    set ref_rows [lindex [dense_rows p $sizing(p,w) $sizing(p,l) [list 1 $k 1] -cascode 1] 0]
+    sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) [list 1 $k 1] -name ${name}_ref -rows $ref_rows \
+        -sensitive 1 -cascode 1
+    sikmir::guard_ring ${name}_ref
+    flash3_cascode ${name}_cascode [list $k]
+    set best ""
+    foreach {rows wh} [ringed_sizes n $sizing(n,w) $sizing(n,l) {1 1} {1 2}] {
+        if {$best eq "" || [lindex $wh 0] * [lindex $wh 1] < $best - 1e-6} {
+            set best [expr {[lindex $wh 0] * [lindex $wh 1]}]
+            set in_rows $rows
+        }
+    }
+    sikmir::mirror n $sizing(n,w) $sizing(n,l) {1 1} -name ${name}_in -rows $in_rows -sensitive 1
+    sikmir::guard_ring ${name}_in
+    set best ""
+    foreach {rows wh} [ringed_sizes n 0.5 4 {10} {1 2 3}] {
+        if {$best eq "" || [lindex $wh 0] * [lindex $wh 1] < $best - 1e-6} {
+            set best [expr {[lindex $wh 0] * [lindex $wh 1]}]
+            set hyst_rows $rows
+        }
+    }
+    sikmir::mirror n 0.5 4 {10} -name ${name}_hyst -rows $hyst_rows -sensitive 1
+    sikmir::guard_ring ${name}_hyst
+
+    array set block [list \
+        ref        [list ref  ${name}_ref     {IREF D OK IB VDD}] \
+        cascode    [list cas  ${name}_cascode {IREF D OK X IB VDD VSS}] \
+        in         [list in   ${name}_in      {IIN X VSS}] \
+        hyst       [list hyst ${name}_hyst    {IB VSS}] \
+        comparator [list comp flash3_comparator {X IREF IB T VDD VSS}]]
+    # nine lines: IIN IREF D OK X IB T VDD VSS
+    set channel [expr {$sikmir::line_p * 10}]
+    set sizes {}
+    foreach part {ref cascode in hyst comparator} {
+        lappend sizes $part [bounds_size [lindex $block($part) 1]]
+    }
+    lassign [best_split $sizes $channel] area top bottom
+    set above [lmap part $top {set block($part)}]
+    set below [lmap part $bottom {set block($part)}]
+    sikmir::assemble $name {IIN IREF T VDD VSS} $above $below
+    puts "flash3: $name with reference rows $ref_rows, input rows $in_rows, hysteresis rows $hyst_rows;\
+        above the channel $top, below it $bottom"
+    return $name
+}
+
+# ---------------------------------------------------------------- reference array
+
+# The dense mirror in the row count of least ringed area. Output k sources
+# k IREF towards comparison node k through its cascode, and OUT8 feeds the
+# hysteresis diode. The diode's drain D goes to its own cascode.
+proc flash3_reference {} {
+    global sizing
+    set ratios {1 1 2 3 4 5 6 7 1}
+    lassign [dense_rows p $sizing(p,w) $sizing(p,l) $ratios -cascode 1] chosen best
+    sikmir::dense_mirror p $sizing(p,w) $sizing(p,l) $ratios -name flash3_reference -rows $chosen \
+        -sensitive 1 -cascode 1
     sikmir::guard_ring flash3_reference
+    flash3_cascode flash3_cascode {1 2 3 4 5 6 7}
     puts [format "flash3: flash3_reference in %d rows, %.0f um2" $chosen $best]
     return flash3_reference
 }
@@ -351,17 +390,18 @@ proc flash3_top {} {
     sikmir::mirror n 0.5 4 {10} -name flash3_hyst -rows $hyst_rows -sensitive 1
     sikmir::guard_ring flash3_hyst
 
-    set block(ref)   {ref flash3_reference {IREF K1 K2 K3 K4 K5 K6 K7 IB VDD}}
+    set block(ref)   {ref flash3_reference {IREF D OK1 OK2 OK3 OK4 OK5 OK6 OK7 IB VDD}}
+    set block(cas)   {cas flash3_cascode {IREF D OK1 K1 OK2 K2 OK3 K3 OK4 K4 OK5 K5 OK6 K6 OK7 K7 IB VDD VSS}}
     set block(hyst)  {hyst flash3_hyst {IB VSS}}
     set block(input) {input flash3_input {IIN IREF K1 K2 K3 K4 K5 K6 K7 VDD VSS}}
     for {set k 1} {$k <= 7} {incr k} {
         set block(c$k) [list c$k flash3_comparator [list K$k IREF IB T$k VDD VSS]]
     }
     set block(enc)   {enc flash3_encoder {T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 VDD VSS}}
-    set parts {ref hyst input c1 c2 c3 c4 c5 c6 c7 enc}
+    set parts {ref cas hyst input c1 c2 c3 c4 c5 c6 c7 enc}
 
-    # twenty-two lines: IIN IREF K1 to K7 IB T1 to T7 D0 to D2 VDD VSS
-    set channel [expr {$sikmir::line_p * 23}]
+    # thirty lines: IIN IREF D OK1 to OK7 K1 to K7 IB T1 to T7 D0 to D2 VDD VSS
+    set channel [expr {$sikmir::line_p * 31}]
     set sizes {}
     foreach part $parts {
         lappend sizes $part [bounds_size [lindex $block($part) 1]]
@@ -397,6 +437,7 @@ if {[catch {
     sikmir::write_cell flash3_encoder $out
     flash3_reference
     sikmir::write_cell flash3_reference $out
+    sikmir::write_cell flash3_cascode $out
     flash3_top
     sikmir::write_cell flash3_hyst $out
     sikmir::write_cell flash3 $out

@@ -80,6 +80,24 @@ proc near_all {figures expected {tolerance 1e-9}} {
     }
 }
 
+# Largest gap, over every threshold and both directions, between the
+# overdrive and its parts: 0.5 LSB less half the hysteresis, less or plus
+# the threshold's mean offset from k, k g + (1 + g)(offset + INL(k))
+proc parts_error {figures} {
+    set gain   [expr {[dict get $figures gain_error_pct] / 100.0}]
+    set offset [dict get $figures offset_lsb]
+    set error 0.0
+    for {set k 1} {[dict exists $figures threshold_k${k}_lsb]} {incr k} {
+        set half  [dict get $figures hysteresis_half_k${k}_lsb]
+        set shift [expr {$k * $gain + (1.0 + $gain) * ($offset + [dict get $figures inl_k${k}_lsb])}]
+        set up    [expr {0.5 - $half - $shift}]
+        set down  [expr {0.5 - $half + $shift}]
+        set error [expr {max($error, abs([dict get $figures overdrive_up_k${k}_lsb] - $up),
+                                     abs([dict get $figures overdrive_down_k${k}_lsb] - $down))}]
+    }
+    return $error
+}
+
 # A failing run: exit 1, nothing on stdout, a message that names the fault
 proc fails_with {pattern name} {
     set run [run_script "" "" --log [case_file $name]]
@@ -111,7 +129,7 @@ test flash3_dc-1.1 {hand-worked figures of the nominal log} -body {
         inl_k1_lsb         0.0           inl_k4_lsb          0.0495049505
         inl_k7_lsb         0.0
     }]
-} -result {{inl_max_lsb idd_max_ua gain_error_max_pct gain_error_pct hysteresis_max_lsb hysteresis_min_lsb offset_max_lsb offset_lsb pin_headroom_min_v shift_max_lsb_per_v threshold_k1_lsb threshold_k2_lsb threshold_k3_lsb threshold_k4_lsb threshold_k5_lsb threshold_k6_lsb threshold_k7_lsb inl_k1_lsb inl_k2_lsb inl_k3_lsb inl_k4_lsb inl_k5_lsb inl_k6_lsb inl_k7_lsb dc_points} {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
+} -result {{inl_max_lsb idd_max_ua gain_error_max_pct gain_error_pct hysteresis_max_lsb hysteresis_min_lsb offset_max_lsb offset_lsb pin_headroom_min_v shift_max_lsb_per_v overdrive_up_min_lsb overdrive_down_min_lsb threshold_k1_lsb threshold_k2_lsb threshold_k3_lsb threshold_k4_lsb threshold_k5_lsb threshold_k6_lsb threshold_k7_lsb inl_k1_lsb inl_k2_lsb inl_k3_lsb inl_k4_lsb inl_k5_lsb inl_k6_lsb inl_k7_lsb overdrive_up_k1_lsb overdrive_up_k2_lsb overdrive_up_k3_lsb overdrive_up_k4_lsb overdrive_up_k5_lsb overdrive_up_k6_lsb overdrive_up_k7_lsb overdrive_down_k1_lsb overdrive_down_k2_lsb overdrive_down_k3_lsb overdrive_down_k4_lsb overdrive_down_k5_lsb overdrive_down_k6_lsb overdrive_down_k7_lsb hysteresis_half_k1_lsb hysteresis_half_k2_lsb hysteresis_half_k3_lsb hysteresis_half_k4_lsb hysteresis_half_k5_lsb hysteresis_half_k6_lsb hysteresis_half_k7_lsb dc_points} {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
 # The run folder is made at test time, because the repository ignores *.log
 test flash3_dc-1.2 {log read from SIGNOFF_DIR by default} -setup {
@@ -130,6 +148,29 @@ test flash3_dc-1.3 {log read from standard input} -body {
     set run [run_script "" [viewFile [case_file nominal.txt]] --log -]
     list [dict get $run code] [regexp -line {^idd_max_ua = 0\.53$} [dict get $run out]]
 } -result {0 1}
+
+# Up overdrive (k + 0.5) - up, down overdrive down - (k - 0.5), from the
+# up and down thresholds of the nominal log
+test flash3_dc-1.4 {hand-worked overdrives and hysteresis halves of the nominal log} -body {
+    near_all [figures_of nominal.txt] {
+        overdrive_up_min_lsb   0.36  overdrive_down_min_lsb 0.45
+        overdrive_up_k1_lsb    0.45  overdrive_down_k1_lsb  0.45
+        overdrive_up_k2_lsb    0.43  overdrive_down_k2_lsb  0.45
+        overdrive_up_k3_lsb    0.43  overdrive_down_k3_lsb  0.47
+        overdrive_up_k4_lsb    0.36  overdrive_down_k4_lsb  0.52
+        overdrive_up_k5_lsb    0.41  overdrive_down_k5_lsb  0.49
+        overdrive_up_k6_lsb    0.39  overdrive_down_k6_lsb  0.49
+        overdrive_up_k7_lsb    0.39  overdrive_down_k7_lsb  0.51
+        hysteresis_half_k1_lsb 0.05  hysteresis_half_k2_lsb 0.06
+        hysteresis_half_k4_lsb 0.06  hysteresis_half_k7_lsb 0.05
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test flash3_dc-1.5 {overdrives equal their printed parts} -body {
+    lmap name {nominal.txt overdrive_negative.txt gain_positive.txt offset_negative.txt} {
+        expr {[parts_error [figures_of $name]] < 1e-9}
+    }
+} -result {1 1 1 1}
 
 # ---------------------------------------------------------------- computations
 # Each case lies just past the limit of its row; the script prints the
@@ -192,6 +233,40 @@ test flash3_dc-2.13 {largest shift per volt at k = 1 (0.301) over k = 7 (0.3)} -
 test flash3_dc-2.14 {down 0.0019 IREF above up, within the resolution, reads as a small negative gap} -body {
     near_all [figures_of down_just_above.txt] {hysteresis_min_lsb -0.0019  hysteresis_max_lsb 0.12}
 } -result {1 1}
+
+test flash3_dc-2.15 {least up overdrive 0.30 at k = 1 over 0.31 at k = 7, least down 0.30 at k = 7 over 0.31 at k = 1} -body {
+    near_all [figures_of overdrive_up_first.txt] {
+        overdrive_up_min_lsb 0.30  overdrive_up_k1_lsb   0.30  overdrive_up_k7_lsb   0.31
+        overdrive_down_min_lsb 0.30  overdrive_down_k1_lsb 0.31  overdrive_down_k7_lsb 0.30
+    }
+} -result {1 1 1 1 1 1}
+
+test flash3_dc-2.16 {least up overdrive 0.30 at k = 7 over 0.31 at k = 1, least down 0.30 at k = 1 over 0.31 at k = 7} -body {
+    near_all [figures_of overdrive_down_first.txt] {
+        overdrive_up_min_lsb 0.30  overdrive_up_k1_lsb   0.31  overdrive_up_k7_lsb   0.30
+        overdrive_down_min_lsb 0.30  overdrive_down_k1_lsb 0.30  overdrive_down_k7_lsb 0.31
+    }
+} -result {1 1 1 1 1 1}
+
+# T4 up at 4.53 IREF lies above its code centre 4.5, T2 down at 1.46 IREF
+# below its code centre 1.5
+test flash3_dc-2.17 {overdrives past the code centre are printed negative} -body {
+    near_all [figures_of overdrive_negative.txt] {
+        overdrive_up_min_lsb   -0.03  overdrive_up_k4_lsb   -0.03  overdrive_down_k4_lsb 0.93
+        overdrive_down_min_lsb -0.04  overdrive_down_k2_lsb -0.04  overdrive_up_k2_lsb   0.94
+    }
+} -result {1 1 1 1 1 1}
+
+# Three comparators swept from 0 to 4 IREF: means 1.00 2.01 3.01, step
+# 1.005, gain +0.5 %
+test flash3_dc-2.18 {comparator count and swept range taken from the log} -body {
+    set figures [figures_of three_comparators.txt]
+    list [lsearch -all -inline [dict keys $figures] overdrive_up_k*] [near_all $figures {
+        gain_error_pct       0.5   offset_lsb           -0.0049751244
+        overdrive_up_min_lsb 0.43  overdrive_down_min_lsb 0.45
+        overdrive_up_k3_lsb  0.44  overdrive_down_k3_lsb  0.46
+    }]
+} -result {{overdrive_up_k1_lsb overdrive_up_k2_lsb overdrive_up_k3_lsb} {1 1 1 1 1 1}}
 
 # ---------------------------------------------------------------- bad logs
 
@@ -267,6 +342,10 @@ test flash3_dc-3.18 {log that is a folder} -body {
     fails_with "*cannot read log*" ""
 } -result ok
 
+test flash3_dc-3.19 {every line of T7 missing} -body {
+    fails_with "*names comparators 1 to 6, not 2^b - 1 of them*" missing_comparator.txt
+} -result ok
+
 # ---------------------------------------------------------------- arguments
 
 test flash3_dc-4.1 {no --log and no SIGNOFF_DIR} -body {
@@ -297,6 +376,18 @@ test flash3_dc-5.2 {every refusal of the log is named} -body {
     catch {::flash3_dc::parse "dc_setup 1e-8 1.2 1.1\ndc_threshold 1 up 1.2 no crossing: a\ndc_threshold 7 down 1.1 not found: b\n"} message options
     list [dict get $options -errorcode] $message
 } -result {FLASH3_DC {T1 up threshold at 1.2 V: no crossing: a; T7 down threshold at 1.1 V: not found: b}}
+
+test flash3_dc-5.3 {comparator counts of 3, 7 and 15 are taken, 6 and 1 are not} -body {
+    lmap count {3 7 15 6 1} {
+        catch {::flash3_dc::comparators [dict create [list $count up 1.2] 1.0]} result
+        set result
+    }
+} -result {3 7 15 {the log names comparators 1 to 6, not 2^b - 1 of them, so a comparator is missing} {the log names only comparators 1 to 1, too few for an endpoint line}}
+
+test flash3_dc-5.4 {a log with no threshold is refused} -body {
+    catch {::flash3_dc::comparators {}} message
+    set message
+} -result {the log has no threshold}
 
 cleanupTests
 }

@@ -43,7 +43,7 @@ Vbias  vbias 0 1.2
 Iref   pb    0 {iref}
 XMref  pb pb vbias vbias sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
 XMtp   trip pb vbias vbias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-XMtn   trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12
+XMtn   trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 Ehold  hold 0 trip 0 1
 Cin    iin 0 200f
 }

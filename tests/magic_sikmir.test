@@ -741,6 +741,29 @@ test dense-landings {every port has landings, each on metal2 and clear of via1} 
     list $empty $bad
 } -result {{} {}}
 
+test dense-cascode-devices {with -cascode 1 the diode's drain is port D, apart from its gate line IN} -body {
+    sikmir::dense_mirror p 2.5 19.5 {1 1 3 1} -name t_dense_cas -rows 2 -cascode 1
+    set counts {}
+    foreach net {IN D OUT1 OUT2 OUT3} {
+        lappend counts [count_drain t_dense_cas $net]
+    }
+    load t_dense_cas
+    list $counts [lindex [netlist t_dense_cas] 0] [property sikmir_cascode]
+} -result {{0 1 1 3 1} {.subckt t_dense_cas IN D OUT1 OUT2 OUT3 VDD} 1}
+
+test dense-cascode-drc {a ringed dense mirror with a one-column net is clean and every port has landings} -body {
+    sikmir::guard_ring t_dense_cas
+    sikmir::dense_mirror p 2.5 19.5 {1 1 1} -name t_dense_one -rows 3 -cascode 1
+    sikmir::guard_ring t_dense_one
+    set empty {}
+    foreach port {IN D OUT1 OUT2 VDD} {
+        if {[llength [sikmir::landings t_dense_one $port]] == 0} {
+            lappend empty $port
+        }
+    }
+    list [full_drc t_dense_cas] [full_drc t_dense_one] $empty
+} -result {0 0 {}}
+
 test dense-centre-cost {the centring cost of two hand grids} -body {
     list [sikmir::centre_cost {{0 1} {1 0}} 1.0 1.0] [sikmir::centre_cost {{0 0} {1 1}} 1.0 1.0] \
         [sikmir::centre_cost {{0 dummy} {dummy 0}} 1.0 1.0]
@@ -765,6 +788,7 @@ foreach {name arguments pattern} {
     wide-dummy     {p 2.5 19.5 {1 1} -dummy_w 2.51}         {*wider than the unit*}
     bad-option     {p 2.5 19.5 {1 1} -colour red}           {*unknown option*}
     bad-sensitive  {p 2.5 19.5 {1 1} -sensitive 2}          {*sensitive must be 0 or 1*}
+    bad-cascode    {p 2.5 19.5 {1 1} -cascode yes}          {*cascode must be 0 or 1*}
 } {
     test dense-refuse-$name "dense_mirror refuses $name and leaves no cell" -body {
         set cell t_bad_dense_[string map {- _} $name]

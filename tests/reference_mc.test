@@ -57,11 +57,11 @@ proc check_netlist {path w l} {
     set in [open $path]
     set text [read $in]
     close $in
-    set ports "IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD"
+    set ports "IN D OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD"
     if {![regexp -nocase -line "^\\.subckt\\s+flash3_reference\\s+[join $ports {\s+}]\\s*\$" $text]} {
         error "$path has no .subckt flash3_reference $ports"
     }
-    set counts [dict create IN 0 OUT1 0 OUT2 0 OUT3 0 OUT4 0 OUT5 0 OUT6 0 OUT7 0 OUT8 0 dummy 0]
+    set counts [dict create D 0 OUT1 0 OUT2 0 OUT3 0 OUT4 0 OUT5 0 OUT6 0 OUT7 0 OUT8 0 dummy 0]
     foreach line [split $text \n] {
         if {![regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> d g s b model rest]} {
             continue
@@ -89,7 +89,7 @@ proc check_netlist {path w l} {
         dict incr counts $net
     }
     variable outputs
-    set expected [dict create IN 1 {*}$outputs]
+    set expected [dict create D 1 {*}$outputs]
     dict for {net count} $expected {
         if {[dict get $counts $net] != $count} {
             error "$path: [dict get $counts $net] units drain into $net, expected $count"
@@ -116,7 +116,8 @@ proc reference_deck {path run} {
     set first [expr {$run * $per_run + 1}]
     for {set copy $first} {$copy < $first + $per_run} {incr copy} {
         append deck "Iin$copy in$copy 0 $iref\n"
-        append deck "Xr$copy in$copy"
+        # the diode's drain D on its gate line, as its cascode holds it in flash3
+        append deck "Xr$copy in$copy in$copy"
         foreach {port count} $outputs {
             append deck " out${copy}_[string range $port 3 end]"
         }
@@ -211,7 +212,7 @@ test reference_mc-1.4 {a missing netlist fails} -body {
 
 test reference_mc-1.5 {a subcircuit with the ports out of order fails} -body {
     failure {check_netlist [file join $cases swapped_ports.spice] 2.5 19.5}
-} -match glob -result {*has no .subckt flash3_reference IN OUT1*}
+} -match glob -result {*has no .subckt flash3_reference IN D OUT1*}
 
 # ------------------------------------------------------------------ comparison
 

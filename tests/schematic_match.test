@@ -154,7 +154,7 @@ test verdict-unknown {any final result but a unique match is a difference} -body
 # ---------------------------------------------------------------- the cells
 
 foreach cell {flash3_comparator flash3_slice_1 flash3_slice_7 flash3_input_diode flash3_input_copies
-        flash3_input_driver flash3_input flash3_encoder flash3_reference flash3_hyst flash3} {
+        flash3_input_driver flash3_input flash3_encoder flash3_reference flash3_cascode flash3_hyst flash3} {
     test schematic-$cell "schematic of $cell matches its generated subcircuit" -body {
         netlist_match::compare [file join $root build schematics $cell.spice] \
             [file join $root build flash3 $cell.spice] $cell [file join $runs $cell] $setup

@@ -10,12 +10,14 @@ package require tcltest 2.5
 #
 #   T(k) = k rp / rn(k) - h / 2
 #
-# rp is the current of a p unit with its drain at the comparison node over
-# that of the diode unit, rn(k) the same for an n copy against the input
-# diode at k IREF, and h = 0.1 IREF the hysteresis current, one unit of the
-# ten-unit hysteresis diode, which the mean of the up and down thresholds
-# halves. The node sits at the first stage's trip point, the gate voltage at
-# which N1 sinks the current of its starved load P1. Three operating points
+# rp is the current of a p unit over that of the diode unit; the cascodes
+# hold both at one drain voltage, so the deck puts the unit's drain on the
+# diode's. rn(k) is the current of an n copy with its drain at the
+# comparison node against the input diode at k IREF, and h = 0.1 IREF the
+# hysteresis current, one unit of the ten-unit hysteresis diode, which the
+# mean of the up and down thresholds halves. The node sits at the first
+# stage's trip point, the gate voltage at which N1 sinks the current of its
+# starved load P1. Three operating points
 # give these currents. The pin floor and the driver's offset are left out,
 # so 0.15 LSB is allowed at each threshold.
 namespace eval ::signoff_dc_hand_test {
@@ -47,10 +49,10 @@ Ep ep 0 gp 0 1
 XPl yl ep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
 Vl yl 0 0.6
 Bn 0 xn I=i(Vl)
-XN1 xn xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12
+XN1 xn xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 Eo eo 0 gp 0 1
 XPo od eo pos pos sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
-Eod od 0 xn 0 1
+Eod od 0 gp 0 1
 Vpo vdd pos 0
 Ind vdd gn 10n
 XNd gn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8.5 l=20

@@ -37,7 +37,8 @@ proc run_deck {name text} {
 # ---------------------------------------------------------------- hand calculation
 
 # The comparison node sits at the comparator's trip point at either
-# threshold, so every part is held there. The hysteresis current is one
+# threshold, so every part is held there, the reference output behind its
+# cascode. The hysteresis current is one
 # tenth of the bias unit's current, which the ten-unit hysteresis diode
 # carries and the comparator's one unit copies. The trip point is where T crosses
 # VDD/2 as X falls with the comparator's own PB bias, and is measured here
@@ -49,7 +50,8 @@ proc parts_deck {netlists} {
     append text {
 Vdd       vdd       0        1.2
 Iref      pb        0        {iref}
-Xref      pb        ref_out1 ref_out2 vdd flash3_slice_7_ref
+Xref      pb        d        ok       ref_out2 vdd flash3_slice_7_ref
+Xcas      pb        d        ok       ref_out1 hyst_in vdd 0 flash3_slice_7_cascode
 Vref_out1 ref_out1  0        0.4
 Vref_out2 ref_out2  hyst_in  0
 Xhyst     hyst_in   0        flash3_slice_7_hyst

@@ -3,9 +3,11 @@
 # ============================================================================
 
 # dense_mirror type W L ratios ?-name CELL? ?-rows N? ?-sensitive 0|1? ?-dummy_l L?
-#              ?-dummy_w W?
+#              ?-dummy_w W? ?-cascode 0|1?
 # The first ratio is the diode's unit count, the rest are outputs, with the
-# ports of mirror (IN, OUT1 to OUTn and the rail). Rows stand 0.95 um apart.
+# ports of mirror (IN, OUT1 to OUTn and the rail). With -cascode 1 the
+# diode's drain is port D, apart from the gate line IN, for a cascode
+# between the two. Rows stand 0.95 um apart.
 # Every column carries a vertical metal2 track of each net over its gates,
 # and metal3 lines over the rows join the tracks of one net. Each row ends in
 # a short dummy, and a narrow dummy row lies below and above the units.
@@ -14,7 +16,7 @@ proc sikmir::dense_mirror {type w l ratios args} {
     check_type $type
     check_size $w $l
     check_ratios $ratios
-    array set option [list -name "" -rows 1 -sensitive 0 -dummy_l 2 -dummy_w $wmin]
+    array set option [list -name "" -rows 1 -sensitive 0 -dummy_l 2 -dummy_w $wmin -cascode 0]
     foreach {key value} $args {
         if {![info exists option($key)]} {
             fail "unknown option '$key' of dense_mirror"
@@ -30,6 +32,9 @@ proc sikmir::dense_mirror {type w l ratios args} {
     }
     if {$option(-sensitive) ni {0 1}} {
         fail "sensitive must be 0 or 1"
+    }
+    if {$option(-cascode) ni {0 1}} {
+        fail "cascode must be 0 or 1"
     }
     if {[catch {check_size $option(-dummy_w) $option(-dummy_l)} message]} {
         fail "dummy: [string range $message 8 end]"
@@ -68,8 +73,14 @@ proc sikmir::draw_dense {type w l ratios name optionlist} {
     set device [device_name $type]
     set outputs [expr {[llength $ratios] - 1}]
     set nets [list IN]
+    set drains [list IN]
+    if {$option(-cascode)} {
+        lappend nets D
+        set drains [list D]
+    }
     for {set k 1} {$k <= $outputs} {incr k} {
         lappend nets OUT$k
+        lappend drains OUT$k
     }
     # A rail track stands between every two signal tracks, because the
     # outputs are comparison nodes that swing and would couple into each
@@ -185,7 +196,7 @@ proc sikmir::draw_dense {type w l ratios name optionlist} {
                 lappend lines "XD$devices $rail $rail $rail $rail $device w=$rw l=$cl"
                 continue
             }
-            set net [lindex $nets $slot]
+            set net [lindex $drains $slot]
 
             # source stub right to the rail track, drain stub left to its
             # own, the gate strip onto IN
@@ -241,7 +252,10 @@ proc sikmir::draw_dense {type w l ratios name optionlist} {
             lappend xs [lindex $spot 0]
         }
         set xs [lsort -real $xs]
-        rect metal3 [expr {[lindex $xs 0] - $half}] [expr {$ly - $half}] [expr {[lindex $xs end] + $half}] [expr {$ly + $half}]
+        # a net on a single column still needs the least metal3 area
+        set x1 [expr {min([lindex $xs 0] - $half, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.4)}]
+        set x2 [expr {max([lindex $xs end] + $half, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.4)}]
+        rect metal3 $x1 [expr {$ly - $half}] $x2 [expr {$ly + $half}]
         foreach x $xs {
             rect via2 [expr {$x - 0.14}] [expr {$ly - 0.14}] [expr {$x + 0.14}] [expr {$ly + 0.14}]
         }
@@ -254,7 +268,7 @@ proc sikmir::draw_dense {type w l ratios name optionlist} {
         set at($net) $x
     }
     set at($rail) [lindex $track_x 0 1]
-    foreach net [concat $nets [list $rail]] index [lsequence [expr {$outputs + 2}]] {
+    foreach net [concat $nets [list $rail]] index [lsequence [expr {[llength $nets] + 1}]] {
         set x $at($net)
         pin $net metal2 [expr {$x - $half}] [expr {$y_land - 0.2}] [expr {$x + $half}] [expr {$y_land + 0.2}] [expr {$index + 1}]
     }
@@ -276,6 +290,7 @@ proc sikmir::draw_dense {type w l ratios name optionlist} {
     property sikmir_kind dense
     property sikmir_type $type
     property sikmir_ratios $ratios
+    property sikmir_cascode $option(-cascode)
     property sikmir_unit "$w $l"
     property sikmir_rows $option(-rows)
     property sikmir_sensitive $option(-sensitive)

@@ -1,5 +1,5 @@
 * written for reference_mc.test from the generated flash3_reference subcircuit
-.subckt flash3_reference IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD
+.subckt flash3_reference IN D OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD
 XD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 XD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19.5
 XD3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19.5
@@ -24,7 +24,7 @@ XD21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2
 XD22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2
 XM23 OUT4 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
 XM24 OUT2 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
-XM25 IN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
+XM25 D IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
 XM26 OUT1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
 XM27 OUT6 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=19.5
 XD28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2
