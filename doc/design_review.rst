@@ -129,11 +129,10 @@ not exist at this step of the work.
      - The comparison node may be clamped near its trip point. The step is budgeted at ss and
        at ff with the re-sized gate line and the slew current that it needs.
      - 5.4, 5.6
-     - In part. The input stage's share of the step row is 25 us, and loop_settle gives 18.8 us
-       to 20.6 us at tt, ss and ff with a gate line of about 5 pF (tests/input_hand.test;
-       signoff run of 2026-12-23). Not built yet: the step row at tt, ss and ff. The slice's comparison node
-       is not clamped yet, and on the extracted slice 7 the comparator alone takes up to
-       46.3 us at ff (section 4, CS3).
+     - loop_settle gives 18.8 us to 20.8 us at tt, ss and ff with a gate line of about 5.6 pF
+       (tests/input_hand.test). The comparison nodes are clamped (section 7), and the step row
+       reads 28.5, 28.8 and 30.4 us at tt, ss and ff, and 37.9, 38.7 and 40.9 us at
+       IREF = 7 nA (signoff run of 2026-12-23, README, section 9.3).
    * - DR8
      - The SCM reference current follows mobility times UT squared. With the kit's mobility
        exponent it scales by 0.79 at -40 C and 1.18 at 85 C, which leaves little of the 30 %
@@ -286,10 +285,11 @@ figures are from those simulations unless a row names a signoff run.
        the output track in the mirror; the others are no upper clamp, about 200 fF on X, and
        only 0.27 IREF of overdrive at ff, 1.5 V.
      - high
-     - In part. Every mirror now has a rail track between its diode track and its outputs, which
-       took the coupling to 3.85 fF and the times to 28.6 us, 17.1 us and 46.3 us (same steps,
-       2026-12-23). Still open: an upper clamp on X (allowed by DR7) and less capacitance on X.
-     - Not built yet: the flash3 step row, pending.
+     - Every mirror now has a rail track between its diode track and its outputs, which took the
+       coupling to 3.85 fF and the times to 28.6 us, 17.1 us and 46.3 us (same steps,
+       2026-12-23). The comparator then got an upper clamp and a smaller N1, and the reference
+       outputs of the converter cascodes (section 7).
+     - The flash3 step rows step and step_iref_7n (README, section 9.3).
    * - CS4
      - With the hysteresis removed, a ramp with 0.005 LSB rms noise updated every 1 us still gave
        one edge per crossing at tt, ss and ff for k = 1 and 7 (also with 0.02 LSB). X, about
@@ -376,11 +376,11 @@ a run is named.
      - Every pfet of static logic and every pfet switch has L of at least 2 um.
      - Checked by reading: the comparator's output inverter pfet P3 is 0.42 um x 2 um, its
        starved loads P1 and P2 are 8 um long, and the input stage has no logic pfet (its pfets
-       are 8 um to 19.5 um long). Row slice_supply at ff (at most 28.6 nA beyond the
-       reference path) covers the comparator. Row enc_supply covers the encoder, whose pfets
+       are 8 um to 19.5 um long), and the clamp's pfets are 2 um long. Row slice_supply at ff
+       (at most 36.2 nA beyond the reference path) covers the comparator. Row enc_supply covers the encoder, whose pfets
        are all 2 um long: at most 10.3 nA at ff, and tests/enc_hand.test finds 10.11 nA from a
        count of its off devices in the worst word. Row supply covers the whole ADC: at most
-       0.556 uA at ff (signoff run of 2026-12-23).
+       0.586 uA at ff (signoff run of 2026-12-23).
    * - DR11
      - A driver of gain 1 with a class AB output at 160 nA leaves about 17 degrees at
        7.5 IREF, because the loop gain follows the input device's gm.
@@ -404,9 +404,10 @@ a run is named.
        above its up threshold by more than the resolution.
    * - DR13
      - A lower clamp on the comparison node makes the copies draw IIN - k IREF from VDD.
-     - The comparison node has no clamp. slice_supply covers IIN from 0 to 8 IREF, 8 IREF
+     - The comparison node has an upper clamp only (section 7), which sinks current that the
+       reference outputs already draw. slice_supply covers IIN from 0 to 8 IREF, 8 IREF
        included, at 9 points a corner. Row supply of the whole ADC covers the same range,
-       8 IREF included, on the dc bench.
+       8 IREF included, on the dc bench: at most 0.586 uA at ff.
    * - DR14
      - A constant bias current through the input device flows in every copy and needs seven
        matched sinks.
@@ -510,10 +511,11 @@ here.
        step from 0 to 7.5 IREF at tt, ss and ff (50.1, 31.7 and 74.8 us with an ideal gate
        line).
      - low
-     - The stage's share is 25 us and is written in the README's budget table. The comparison
-       node's upper clamp stays open (section 4, CS3).
-     - loop_settle: 19.6, 18.8 and 20.6 us at tt, ss and ff; 21.4 us at ff, 85 C, 1.0 V and
-       17.8 us at ss, -40 C, 1.5 V (signoff sim outside CI). The flash3 step row, pending.
+     - The stage's share is written in the README's budget table. The comparison nodes are
+       clamped (section 7).
+     - loop_settle: 19.6, 18.8 and 20.8 us at tt, ss and ff; 21.4 us at ff, 85 C, 1.0 V and
+       17.8 us at ss, -40 C, 1.5 V (signoff sim outside CI, before this change). The flash3
+       step rows step and step_iref_7n.
    * - IS9
      - Sikmir Architecture, section 5.3, asks for a class AB gate-line driver; this one is
        class A, slewing with twice its tail current (120 nA at tt in the worst step). An adaptive tail that adds 0.75 of the
@@ -542,3 +544,158 @@ least 0.40 V); the driver's input range at ff, 85 C with the pin at 0.154 V and 
 2.8 nA); the copies up to 100 IREF without fold-back; and the copies' noise (about
 0.004 LSB). Not run by the review: the extracted netlists, mismatch at ss and ff, and the
 gradient between the input unit's cell and the copies' cell, which adds to IS1.
+
+7 Review of the Clamp and the Cascoded Reference
+-----------------------------------------------
+
+The step of the converter was slow for two reasons found in transient runs of the extracted v1
+netlist outside CI (2026-12-23). The comparison nodes swung from near VDD to the trip point of
+N1 on about 0.35 IREF of overdrive, and each node was coupled by 8.7 fF to 13.1 fF to the
+reference gate line, nearly all of it in the dense array where the output tracks run over the
+units. When K1 to K6 fell after a step from 0 to 7.5 IREF, IREF dipped by 16 mV and recovered
+over about 40 us, and reference output 7 sourced too much meanwhile (111 us for the step,
+67 us with those capacitors deleted from a copy of the netlist, 55 us with IREF held ideal).
+The change gives the comparator an upper clamp with its own replica bias and a smaller N1
+(0.334 V trip point at tt instead of 0.433 V), and puts a p cascode on every reference output
+and on the diode, whose drain the dense array now brings out as port D. Because the cascodes
+change the reference path of Sikmir Architecture, section 5.2, one reviewer with no part in
+the design read the requirements, the plan and the change, and worked its cases in ngspice
+outside CI (2026-12-23) on the lead's prototype netlists and on an extraction of the working
+tree. Its findings are RV1 to RV10 below. The figures in the Fix column are from the signoff
+run of this change unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - With the cascodes as first drawn (bias diode CB of 0.42 um x 4 um at 0.1 IREF, cascodes
+       1 um long) every unit and the diode had 0.053 V to 0.087 V across it, under the 0.1 V
+       that saturation needs. The gain error reached +6.0 % at tt and +12.8 % at ff, 6.5 IREF
+       and 7.5 IREF read codes 5 and 6 at ff, 85 C, 1.5 V, and 6 of the 18 steps never
+       settled there.
+     - high
+     - CB is 0.42 um x 16 um and carries four hysteresis units (0.4 IREF), and the cascodes are
+       2 um long, so the units have 0.14 V to 0.16 V and the diode's drain lies within 13 mV
+       of the outputs' at tt, ss and ff. Gain error 2.78 %, 2.42 % and 3.50 %.
+     - Stretch row gain; rows step and step_iref_7n (no unsettled step).
+   * - RV2
+     - The prototype netlists (single wide cascodes of 0.5 um length, the bias without its
+       wiring) did not represent the drawn cell, so their step figures said nothing about it;
+       VCP carries 52.6 fF to the K and OK nets in the extraction.
+     - medium
+     - Every figure of this change is taken from the extracted netlist of the generated cells.
+     - The signoff run of this change.
+   * - RV3
+     - The lower trip point leaves the copies' drains 0.03 V to 0.08 V below the pin at the T7
+       threshold, so copy 7 errs by -1.1 % to -2.4 % (-0.6 % to -0.7 % in v1), and the input
+       benches still held the copies at the v1 trip replica.
+     - medium
+     - The input benches' replica is now N1 of 1 um x 1 um, and loop_gain reads -1.9 % to
+       -2.1 %. The converter's gain error of 2.4 % to 3.5 % is now the input copies'; holding
+       the input unit's drain at the copies' voltage is left to the input stage issue.
+     - loop_gain (stretch); the overdrive figures of the dc bench (README, section 9.4).
+   * - RV4
+     - At the ends of the IREF range the prototype's gain error was -6.5 % (ss, 50 nA) and
+       +5.5 % (ff, 1 nA), and the extraction of the first cascodes +11.9 % at ff, 1 nA.
+     - medium
+     - The RV1 fix. At IREF = 1 nA and 50 nA the stretch rows inl_iref_1n and inl_iref_50n
+       read at most 0.011 LSB and 0.005 LSB, and slice_threshold_error_1n at most 0.226 LSB
+       at ff (0.592 LSB in v1). The gain at those currents is not a row yet.
+     - inl_iref_1n, inl_iref_50n, slice_threshold_error_1n, slice_threshold_error_50n; the
+       model row, pending.
+   * - RV5
+     - The slices of the working tree failed slice_threshold_error (+0.68 LSB at ff) and
+       slice_supply (56.0 nA at ff against 40 nA).
+     - medium
+     - The RV1 fix, and the clamp's replica branch PR halved (0.42 um x 16 um, NR 0.42 um x
+       20 um). slice_threshold_error 0.053 LSB to 0.072 LSB, slice_supply at most 36.2 nA.
+     - slice_threshold_error, slice_supply.
+   * - RV6
+     - Without IREF the comparators still have no defined state: a supply ramp with IREF absent
+       drew 2.6 uA to 4.3 uA with T1 and T7 near mid-rail, as in v1.
+     - medium
+     - Open. A weak pull on Y2 that sets T low without IREF belongs to the bias and frontend
+       work, with the frontend's start-up row (Sikmir Architecture, section 6).
+     - Not built yet: frontend start-up supply row; CS10.
+   * - RV7
+     - At -40 C the clamp's replica collapses (CL at a few millivolts, CS out of saturation), and
+       the clamp then holds X up to 0.34 V above the trip point at ss, -40 C, 1.5 V instead of
+       about 0.15 V.
+     - low
+     - Kept: the steps at ss, -40 C, 1.5 V take 28.0 us at 10 nA and 36.7 us at 7 nA. A wider
+       MC and CR would add capacitance to X.
+     - The crossing run of the step bench (README, section 9.3).
+   * - RV8
+     - The clamp's leakage at the threshold is 0.003 IREF to 0.010 IREF, two to three times the
+       first figure given; under mismatch (100 samples) the knee never fell below 0.057 V above
+       the trip point.
+     - low
+     - The figures are corrected: 0.013 IREF at ff, 85 C, 1.5 V, shifting the up thresholds by
+       -0.010 LSB to -0.011 LSB against the netlist without clamps.
+     - README, section 5 (DC sweeps outside CI); inl and loop_offset.
+   * - RV9
+     - With the first cascodes the hysteresis rose to 0.185 LSB and the common offset to
+       -0.14 LSB, because the uncascoded OUT8 then sourced more than the starved diode.
+     - low
+     - The RV1 fix: hysteresis 0.102 LSB to 0.105 LSB, loop_offset 0.093 LSB to 0.122 LSB,
+       loop_offset_mc at most 0.169 LSB.
+     - hysteresis, slice_hysteresis_high, loop_offset, loop_offset_mc.
+   * - RV10
+     - The wiring alone puts 94.5 fF to 138.6 fF on K1 to K7, before the devices, against the
+       120 fF of the plan, and VCP is a new high-impedance net beside K and OK.
+     - low
+     - The node capacitance is printed with its devices: 118.5 fF to 151.0 fF at tt. A swing of
+       VCP moves only the cascodes' sources, which changes the units' currents far less than a
+       swing of IREF did. The rest of the node's capacitance is the channel's, for the
+       floorplan issue.
+     - Stretch row node_capacitance; README, section 9.5.
+
+The cases that held in the review were the steps at tt, ss, ff and the crossings on the
+prototype, also at levels 0.4 LSB and 0.6 LSB from a threshold and in ten two-step sequences
+(at most 44.5 us at IREF = 7 nA), the supply (at most 0.617 uA on the prototype, with no peak
+at the thresholds), the headroom of the copies (0.19 V to 0.49 V) and of the IIN pin, and the
+absence of a dead state once IREF ramps in. Not run by the review: mismatch of the whole
+converter or the slices, the ramp rows, the 27-point grid on the extraction, and a start-up
+with a real IREF sink.
+
+8 Items of the Third Review
+---------------------------
+
+Design Review of the Architecture, section 4, raised DR15 to DR20 after the first converter.
+The items that the step of the converter answers are followed to their rows and runs in the
+following table; DR17 to DR19 belong to the input stage, the ramp and the floorplan and are not
+followed yet. Figures are from the signoff run of 2026-12-23 unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Item
+     - Covered by
+   * - DR15
+     - A step down starts with less overdrive than a step up, because the one-sided hysteresis
+       puts each down threshold 0.1 LSB lower, and the node must rise from near VSS.
+     - The dc bench prints the overdrive of every threshold in each direction: the least is
+       0.318 LSB up (T7, ff, 85 C, 1.5 V, taken by the gain error) and 0.350 LSB down (T1,
+       ff, -40 C, 1.0 V) over the 27 points. The lower trip point of N1 shortens the rise, and
+       the step rows include every step down from 8 IREF: the slowest, 8 IREF to 0.5 IREF,
+       takes at most 27.7 us (37.7 us at IREF = 7 nA). Centring the hysteresis would leave about 0.32 LSB down at T1,
+       so it is not done (README, section 9.4).
+   * - DR16
+     - Every term of the step scales as 10 nA / IREF, and the frontend's bias may deliver 7 nA.
+     - Project row step_iref_7n at tt, ss and ff: 37.9, 38.7 and 40.9 us; at the crossings
+       36.7 us (ss, -40 C, 1.5 V) and 43.0 us (ff, 85 C, 1.0 V), signoff sim outside CI.
+   * - DR20
+     - The node capacitance must include the devices (about 45 fF in v1), and the coupling check
+       must cover every digital and analog pair.
+     - benches/flash3_nodecap.tcl prints each node's wiring, reference, input copy and
+       comparator parts from the extracted netlist, checked against an AC run in
+       tests/flash3_nodecap.test; stretch row node_capacitance. The coupling check of every
+       digital and analog pair is the ramp issue's and is not built yet.

@@ -118,7 +118,7 @@ proc dense_rows {type w l ratios args} {
 
 # Cascodes of the reference outputs and of the diode, and their bias. The
 # diode's cascode CD takes the diode's drain D to the gate line IN, so the
-# diode and every output unit sit at one drain voltage, about 0.15 V below
+# diode and every output unit sit within a few mV of one drain voltage, 0.15 V below
 # VDD. Output k of the array (OKk, k units) feeds comparison node Kk through
 # k cascode units in parallel. CB, a long p diode carrying four hysteresis
 # units of current (CI), sets VCP; a shorter CB or less current left the
