@@ -370,7 +370,7 @@ tests/signoff_step_hand.test compares the step from 0 to 7.5 IREF at tt with a h
 
 ### 9.4 Overdrive
 
-A step into a code centre is driven by the overdrive at the threshold nearest to it, (k + 0.5) - T(k)up for a step up and T(k)down - (k - 0.5) for a step down. The least of each at the corners and the threshold that sets it are listed in the following table (dc bench, same run, 27 C, and the 9 points of each corner for the least values).
+A step into a code centre is driven by the overdrive at the threshold nearest to it, (k + 0.5) - T(k)up for a step up and T(k)down - (k - 0.5) for a step down. The least of each at the corners and the threshold that sets it are listed in the following table (dc bench, same run, at each corner's own point, and over the 9 points of each corner in the last line).
 
 | Corner | least up overdrive | least down overdrive | gain error | common offset |
 |---|---|---|---|---|
@@ -378,6 +378,18 @@ A step into a code centre is driven by the overdrive at the threshold nearest to
 | ss | 0.381 LSB (k = 7) | 0.372 LSB (k = 1) | +2.42 % | -0.098 LSB |
 | ff | 0.318 LSB (k = 7) | 0.372 LSB (k = 1) | +3.50 % | -0.108 LSB |
 | 9 points of each corner | 0.318 LSB (ff, 85 C, 1.5 V) | 0.350 LSB (ff, -40 C, 1.0 V) | | |
+
+The overdrive of every threshold at the three corners (each corner's own point, same run) is listed in the following table in LSB, up and down.
+
+| k | tt up | tt down | ss up | ss down | ff up | ff down |
+|---|---|---|---|---|---|---|
+| 1 | 0.528 | 0.370 | 0.523 | 0.372 | 0.524 | 0.372 |
+| 2 | 0.504 | 0.396 | 0.504 | 0.394 | 0.492 | 0.406 |
+| 3 | 0.479 | 0.421 | 0.483 | 0.415 | 0.462 | 0.438 |
+| 4 | 0.453 | 0.448 | 0.460 | 0.438 | 0.428 | 0.473 |
+| 5 | 0.425 | 0.477 | 0.436 | 0.465 | 0.393 | 0.508 |
+| 6 | 0.394 | 0.508 | 0.409 | 0.492 | 0.356 | 0.547 |
+| 7 | 0.365 | 0.539 | 0.381 | 0.520 | 0.318 | 0.585 |
 
 The one overdrive under the 0.35 LSB of the plan is T7 up at ff, 85 C: 0.5 LSB less half the hysteresis (0.048 LSB) and less T7's shift of +0.134 LSB, which is the gain error (7 x 3.5 %, +0.245 LSB) partly cancelled by the common offset. Centring the hysteresis would move 0.05 LSB from the down overdrive to the up one and leave the down overdrive near 0.32 LSB at k = 1, so it is not done; the gain error of the input copies is the term to remove. Over the 40 mismatch samples the least overdrives are -0.31 LSB up and -0.60 LSB down, so in some samples a code centre lies beyond its threshold, the input stage's gain spread of section 6.
 
