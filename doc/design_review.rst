@@ -546,7 +546,7 @@ least 0.40 V); the driver's input range at ff, 85 C with the pin at 0.154 V and 
 gradient between the input unit's cell and the copies' cell, which adds to IS1.
 
 7 Review of the Clamp and the Cascoded Reference
------------------------------------------------
+------------------------------------------------
 
 The step of the converter was slow for two reasons found in transient runs of the extracted v1
 netlist outside CI (2026-12-23). The comparison nodes swung from near VDD to the trip point of
@@ -698,4 +698,5 @@ followed yet. Figures are from the signoff run of 2026-12-23 unless a run is nam
      - benches/flash3_nodecap.tcl prints each node's wiring, reference, input copy and
        comparator parts from the extracted netlist, checked against an AC run in
        tests/flash3_nodecap.test; stretch row node_capacitance. The coupling check of every
-       digital and analog pair is the ramp issue's and is not built yet.
+       digital and analog pair is not built yet. The layout as drawn couples D0 to the IIN pin,
+       and flash3 misses the ramp rows (signoff/pending).

@@ -8,7 +8,7 @@ README.md  Sikmir library, build and sign-off
 
 Sikmir is a Magic Tcl library of matched layout primitives for nanoampere current-mode circuits on SKY130 (sky130A). Every primitive is drawn from one unit device, with dummies at the row ends, symmetric gate and drain wiring and a tap ring of the right type, and every generator writes the SPICE subcircuit of what it drew from the same parameters. The library is proved on a clockless 3-bit current-mode flash ADC (flash3) and the subthreshold bias that feeds it, which a neuromorphic sensor group places on several chips.
 
-The library holds a sizing script and generators of unit devices, mirrors, dense mirrors, guard rings, cells of sized devices and assemblies, signed off in the prims configuration. flash3 is built whole from them: a reference array of 30 p units with a cascode on each output, an input stage that copies IIN seven times, seven clamped current comparators and a glitch-free encoder, signed off with its parts in the flash3 configuration at DC and in steps. Its ramp rows, its area and its behavioural model are still open, bias and frontend are not built yet, and signoff/pending lists every row, cell and fault of the specification that is still open.
+The library holds a sizing script and generators of unit devices, mirrors, dense mirrors, guard rings, cells of sized devices and assemblies, signed off in the prims configuration. flash3 is built whole from them: a reference array of 30 p units with a cascode on each output, an input stage that copies IIN seven times, seven clamped current comparators and a glitch-free encoder, signed off with its parts in the flash3 configuration at DC and in steps. It misses the ramp rows, because its outputs chatter at the thresholds on a slow ramp, and the area row. Its ramp bench and behavioural model, bias and frontend are not built yet, and signoff/pending lists every row, cell and fault of the specification that is still open.
 
 ## 1 Set-up
 
@@ -32,7 +32,7 @@ The configurations of this step are listed in the following table. The sweep cel
 | Configuration | Cells | Rows judged | State |
 |---|---|---|---|
 | prims | prims_nmirror_1_4, prims_pmirror_ref7, prims_pdense_ref7, prims_sweep_01 to prims_sweep_22 | mirror_ratio | OPEN: pair_balance and array_spread wait for their generators |
-| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference, flash3_cascode, flash3_hyst, flash3 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, input_offset, input_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle, inl, inl_mc, inl_nominal, supply, step, step_iref_7n, area, slice_hysteresis_min, loop_offset, loop_offset_mc; stretch rows gain, hysteresis, inl_iref_1n, inl_iref_50n, vdd_shift, inl_k2_mc to inl_k6_mc, slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n, loop_phase_margin_50n and node_capacitance; faults comparator_no_hysteresis, input_no_floor, comparator_input_vss, diffusion_spacing and bit4_three_units | OPEN: the ramp and model rows wait for their benches, and the area row is missed |
+| flash3 | flash3_comparator, flash3_slice_1, flash3_slice_7, flash3_input_diode, flash3_input_copies, flash3_input_driver, flash3_input, flash3_encoder, flash3_reference, flash3_cascode, flash3_hyst, flash3 | slice_threshold_error, slice_hysteresis_low, slice_hysteresis_high, slice_supply, loop_phase_margin, loop_settle, loop_supply, loop_supply_iref_high, loop_pin_headroom, input_offset, input_offset_mc, enc_code_errors, enc_bubble_errors, enc_extra_toggles, enc_supply, enc_settle, inl, inl_mc, inl_nominal, supply, step, step_iref_7n, area, slice_hysteresis_min, loop_offset, loop_offset_mc; stretch rows gain, hysteresis, inl_iref_1n, inl_iref_50n, vdd_shift, inl_k2_mc to inl_k6_mc, slice_sigma, slice_threshold_error_1n, slice_threshold_error_50n, loop_gain, loop_gain_mc, loop_phase_margin_1n, loop_phase_margin_50n and node_capacitance; faults comparator_no_hysteresis, input_no_floor, comparator_input_vss, diffusion_spacing and bit4_three_units | OPEN: the ramp rows are missed, because the outputs chatter at the thresholds on a slow ramp, and their bench is not built yet; the model row waits for its bench, and the area row is missed |
 
 ## 3 Library
 
@@ -101,7 +101,7 @@ The parts of the slice are listed in the following table. Each is drawn by the l
 | n hysteresis diode {10} of 0.5 um x 4 um units | `sikmir::mirror` | IN = IB, which carries IREF |
 | flash3_comparator | `sikmir::devices` | X, PB = IREF, HB = IB, T |
 
-The comparator has thirteen devices. Stage 1 is an n input device N1 (1 um x 1 um, gate X) with a p load of 0.42 um x 8 um biased from PB, so its current is bounded by a fraction of IREF at any input. N1 is short and wide so that its trip point lies low (0.334 V at tt, 0.429 V at ss, 0.254 V at ff, from a DC sweep of N1 and its load alone), which shortens the node's rise in a step down, and so that its gate adds little capacitance to X. Its output Y1 switches the hysteresis sink: one unit of the hysteresis diode (gate HB, 0.1 IREF) sinks current from X while Y1 is high, through a switch in its source (0.42 um x 8 um, gate Y1). X, Y1 and the sink form a loop of starved stages only, which regenerates, so every threshold is a fold of that loop. The sink reinforces the decision in current, which makes the hysteresis about 0.1 IREF at every k and every IREF (Sikmir Architecture, section 5.4). It is one-sided, so the down threshold lies about 0.1 IREF below the up threshold and the mean of the two about 0.05 LSB below k IREF. The switch sits in the source because its gate, when it faced X, injected charge against the decision and made the comparator chatter at ff. Stage 2 is a starved n input stage (1 um x 0.35 um with a 0.42 um x 8 um p load) whose trip point lies between the values of Y1 at the two folds, so its output rests at a rail under every DC input, the inputs next to each threshold included (DR1). One inverter with a pfet of L = 2 um drives T. An earlier stage 2 was a starved Schmitt trigger whose feedback came from the inverter after it. At that trigger's own fold its output sat at the inverter's trip point, and the inverter drew up to 0.6 uA next to a threshold (schematic simulation at ff, -40 C, 1.5 V).
+The comparator has thirteen devices. Stage 1 is an n input device N1 (1 um x 1 um, gate X) with a p load of 0.42 um x 8 um biased from PB, so its current is bounded by a fraction of IREF at any input. N1 is short and wide so that its trip point lies low (0.334 V at tt, 0.429 V at ss, 0.254 V at ff, from a DC sweep of N1 and its load alone), which shortens the node's rise in a step down, and so that its gate adds little capacitance to X. Its output Y1 switches the hysteresis sink: one unit of the hysteresis diode (gate HB, 0.1 IREF) sinks current from X while Y1 is high, through a switch in its source (0.42 um x 8 um, gate Y1). X, Y1 and the sink form a loop of starved stages only, which regenerates, so every threshold is a fold of that loop. The sink reinforces the decision in current, which makes the hysteresis about 0.1 IREF at every k and every IREF (Sikmir Architecture, section 5.4). It is one-sided, so the down threshold lies about 0.1 IREF below the up threshold and the mean of the two about 0.05 LSB below k IREF. The switch sits in the source because its gate, when it faced X, injected charge against the decision and made the comparator chatter at ff. Stage 2 is a starved n input stage (1 um x 0.35 um with a 0.42 um x 8 um p load) whose trip point lies between the values of Y1 at the two folds, so its output rests at a rail under every DC input, the inputs next to each threshold included (DR1). That holds in a DC analysis only: in the extracted flash3 the outputs still switch several times at a threshold, also after the input comes to rest next to it (ramp rows, signoff/pending). One inverter with a pfet of L = 2 um drives T. An earlier stage 2 was a starved Schmitt trigger whose feedback came from the inverter after it. At that trigger's own fold its output sat at the inverter's trip point, and the inverter drew up to 0.6 uA next to a threshold (schematic simulation at ff, -40 C, 1.5 V).
 
 The upper clamp holds X about 0.2 V to 0.3 V above the trip point while IIN is below the threshold, where v1 let X rise to VDD. MC, a pfet of 4 um x 2 um with its source on X and its drain on VSS, is biased from a replica in the comparator. PR (0.42 um x 16 um, half the current of P1) feeds NR (0.42 um x 20 um, diode-connected), so node R sits about 0.1 V above the trip point of N1. CR, the same size as MC, carries one hysteresis unit's current (CS, 0.1 IREF) from R onto its gate and drain CL, so MC conducts about 0.1 IREF once X reaches R and e times more for each UT above it. At -40 C CL falls to a few millivolts and CS leaves saturation, and the clamp then holds X at the source-gate voltage of MC, about 0.2 V to 0.34 V above the trip point (design review, RV7). The clamp sinks k IREF - IIN at most, current that the reference outputs already draw, so it adds nothing to the supply. Below the threshold it leaks 0.013 IREF at ff, 85 C, 1.5 V (operating point at 7.175 IREF, 0.005 IREF below T7's up threshold), which moves the up thresholds T1, T4 and T7 by -0.011 LSB, -0.010 LSB and -0.011 LSB against a copy of the extracted netlist without the clamps (DC sweeps in steps of 0.001 IREF, outside CI, 2026-12-23). A lower clamp would have to supply IIN - k IREF from VDD (DR13), so the node still falls to near VSS once IIN passes the threshold.
 
@@ -253,7 +253,7 @@ Every output spreads less than predicted, by 4 % to 16 %, so the prediction errs
 
 ## 8 flash3 Encoder
 
-The encoder turns the thermometer outputs T1 to T7 into the binary word D0 to D2. It first corrects bubbles: each corrected bit is the majority of its own bit and its two neighbours, with T0 taken as high (VDD) and T8 as low (VSS), so the end bits vote with the rails. The corrected code C1 to C7 is then decoded as D2 = C4, D1 = C2 NC4 + C6 and D0 = C1 NC2 + C3 NC4 + C5 NC6 + C7 (NCk the inverse of Ck). One thermometer step changes exactly one product term of each output, so every output bit changes at most once per crossing. The word as a whole can still show another value while bits that flip together change through different gates. Consumers that take events must therefore use T1 to T7, and D0 to D2 are valid once stable, which is at most 370 ns after the start of a thermometer edge (enc_settle, ss, -40 C, 1.0 V, signoff run of 2026-12-23).
+The encoder turns the thermometer outputs T1 to T7 into the binary word D0 to D2. It first corrects bubbles: each corrected bit is the majority of its own bit and its two neighbours, with T0 taken as high (VDD) and T8 as low (VSS), so the end bits vote with the rails. The corrected code C1 to C7 is then decoded as D2 = C4, D1 = C2 NC4 + C6 and D0 = C1 NC2 + C3 NC4 + C5 NC6 + C7 (NCk the inverse of Ck). One thermometer step changes exactly one product term of each output, so every output bit changes at most once per thermometer step. The word as a whole can still show another value while bits that flip together change through different gates. Consumers that take events must therefore use T1 to T7, though T1 to T7 still switch several times per crossing while the ramp rows are missed (section 5), and D0 to D2 are valid once stable, which is at most 370 ns after the start of a thermometer edge (enc_settle, ss, -40 C, 1.0 V, signoff run of 2026-12-23).
 
 The ports of flash3_encoder are listed in the following table.
 
@@ -309,14 +309,14 @@ flash3_cascode holds a p cascode CD of 2.5 um x 2 um from the diode's drain D to
 
 ### 9.2 DC Bench and Rows
 
-The dc bench benches/flash3_dc.sch drives flash3 with IREF drawn out of its pin and IIN pushed into its pin, which carries 200 fF, all in units of IREF. benches/flash3_dc.tcl turns its log into the figures of Sikmir Architecture, section 8.2, and into the overdrive of every threshold (section 9.4). A threshold is the mean of an up and a down threshold where T(k) crosses VDD/2. The search is two coarse sweeps shared by the seven comparators (0 to 8 IREF and back in steps of 0.25 IREF), then four refinement sweeps, wide and narrow, up and down, each one DC sweep along a path through the windows of all seven comparators. The path is a behavioural source stepped by the sweep, so the event-driven instance keeps the comparators' state from point to point, and every comparator enters its window on its approach side, from below for an up threshold and from above for a down threshold, or the run reports the threshold as not found. Each refinement window reaches 0.01 IREF past both ends of the bracket found before it, because a threshold that lies at a bracket end can cross one step later along another path: with the clamped comparator the up thresholds lie close to k IREF, which are coarse grid points, and mismatch sample 28 lost T4 and T5 that way until the windows were widened. The resolution is 0.002 IREF or finer. The supply figure takes every point of every sweep at the run's own supply, the refinement windows next to each threshold included, and IIN at 0 and at 8 IREF. The supply shift finds the down thresholds once more at VDD - 0.1 V (VDD + 0.1 V at 1.0 V). The deck sets itl2 = 500, because the point just past an up threshold needs hundreds of Newton iterations and ngspice otherwise falls back to a fresh operating point there. KLU is not set: with `option klu` the 52 runs of each corner took 1.18 to 1.20 times less time in all, but figures of 5, 9 and 13 runs at tt, ss and ff moved, most by one search step, and two searches lost a threshold (T6 down at ss, 27 C, 1.5 V and T4 up in sample 32 at ff), against the default solver on the same extracted v1 netlist (signoff sim outside CI, 2026-12-23).
+The dc bench benches/flash3_dc.sch drives flash3 with IREF drawn out of its pin and IIN pushed into its pin, which carries 200 fF, all in units of IREF. benches/flash3_dc.tcl turns its log into the figures of Sikmir Architecture, section 8.2, and into the overdrive of every threshold (section 9.4). A threshold is the mean of an up and a down threshold where T(k) crosses VDD/2. The search is two coarse sweeps shared by the seven comparators (0 to 8 IREF and back in steps of 0.25 IREF), then four refinement sweeps, wide and narrow, up and down, each one DC sweep along a path through the windows of all seven comparators. The path is a behavioural source stepped by the sweep, so the event-driven instance keeps the comparators' state from point to point, and every comparator enters its window on its approach side, from below for an up threshold and from above for a down threshold, or the run reports the threshold as not found. Each refinement window reaches 0.01 IREF past both ends of the bracket found before it, because a threshold that lies at a bracket end can cross one step later along another path: with the clamped comparator the up thresholds lie close to k IREF, which are coarse grid points, and mismatch sample 28 lost T4 and T5 that way until the windows were widened. The resolution is 0.002 IREF or finer. The supply figure takes every point of every sweep at the run's own supply, the refinement windows next to each threshold included, and IIN at 0 and at 8 IREF. It is the largest DC current: the current drawn while the outputs chatter at a threshold (section 5) adds to it and is not in that figure. The supply shift finds the down thresholds once more at VDD - 0.1 V (VDD + 0.1 V at 1.0 V). The deck sets itl2 = 500, because the point just past an up threshold needs hundreds of Newton iterations and ngspice otherwise falls back to a fresh operating point there. KLU is not set: with `option klu` the 52 runs of each corner took 1.18 to 1.20 times less time in all, but figures of 5, 9 and 13 runs at tt, ss and ff moved, most by one search step, and two searches lost a threshold (T6 down at ss, 27 C, 1.5 V and T4 up in sample 32 at ff), against the default solver on the same extracted v1 netlist (signoff sim outside CI, 2026-12-23).
 
 The results of `signoff run signoff/flash3.toml` on 2026-12-23 (working tree of this change), on the extracted netlist, are listed in the following table. Each range covers the 9 temperature and supply points of its corner where the row has them.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | inl | largest INL | 0.25 LSB | 0.0031 to 0.0090 LSB | 0.0053 to 0.0084 LSB | 0.0033 to 0.0070 LSB |
-| supply | largest VDD current, IIN 0 to 8 IREF | 1.5 uA | 0.544 uA | 0.521 uA | 0.586 uA |
+| supply | largest DC VDD current, IIN 0 to 8 IREF | 1.5 uA | 0.544 uA | 0.521 uA | 0.586 uA |
 | loop_offset | shift common to all thresholds | 0.25 LSB | 0.101 to 0.109 LSB | 0.093 to 0.102 LSB | 0.105 to 0.122 LSB |
 | slice_hysteresis_min | narrowest gap of the seven | at least 0.05 LSB | 0.094 to 0.102 LSB | 0.092 to 0.101 LSB | 0.094 to 0.102 LSB |
 | inl_nominal | largest INL at 27 C, 1.2 V, for the bit-4 fault | 0.25 LSB | 0.0064 LSB | | |
@@ -340,13 +340,13 @@ tests/signoff_inl_mc.test compares the INL spread of the inner thresholds over t
 
 tests/signoff_dc_hand.test compares the thresholds at tt, 27 C, 1.2 V with a hand calculation. Threshold k is where input copy k sinks what reference output k sources, k rp / rn(k), less half the hysteresis current of 0.1 IREF. rp is the current of a p unit over that of the diode unit, both at one drain voltage as the cascodes hold them, and rn(k) that of an n copy with its drain at the comparison node over the input diode's, with the node at the gate voltage where the first stage's N1 sinks the current of its starved load. By hand the thresholds are 0.948, 1.954, 2.963, 3.974, 4.985, 5.997 and 7.009 IREF, and on the bench 0.921, 1.946, 2.971, 3.997, 5.026, 6.057 and 7.087 IREF. The test allows 0.15 IREF at each threshold. The hand figure leaves out the driver's offset and the pin floor, and it finds about a third of the bench's gain error of 2.8 %.
 
-The faults of the specification are planted as patches and caught by the same run. comparator_input_vss joins the comparator's input track to its VSS track with a metal3 strip in the layout only, and lvs fails for the comparator, both slices and flash3. diffusion_spacing paints p diffusion 0.22 um below a dummy of the reference array, and drc fails (KLayout's difftap.3). bit4_three_units draws output 4 of the reference array with three units in layout and schematic alike, so T4 falls on T3, and the project row inl_nominal, the inl figure at tt, 27 C, 1.2 V alone, must fail: it reads 0.990 LSB. The fault need only be caught once, and running it on the 27 points of inl cost about 7 minutes of the 2-core CI run. On a patched copy of v1 3 of the 40 mismatch samples reported that T4 did not fall inside its window, so the bench can report no figure for a converter that has lost a code; that case is not written yet (the ramp issue asks for it).
+The faults of the specification are planted as patches and caught by the same run. comparator_input_vss joins the comparator's input track to its VSS track with a metal3 strip in the layout only, and lvs fails for the comparator, both slices and flash3. diffusion_spacing paints p diffusion 0.22 um below a dummy of the reference array, and drc fails (KLayout's difftap.3). bit4_three_units draws output 4 of the reference array with three units in layout and schematic alike, so T4 falls on T3, and the project row inl_nominal, the inl figure at tt, 27 C, 1.2 V alone, must fail: it reads 0.990 LSB. The fault need only be caught once, and running it on the 27 points of inl cost about 7 minutes of the 2-core CI run. On a patched copy of v1 3 of the 40 mismatch samples reported that T4 did not fall inside its window, so the bench can report no figure for a converter that has lost a code; that case is not written yet.
 
 ### 9.3 Step Bench and Rows
 
 The step bench benches/flash3_step.sch drives flash3 as the dc bench does, with 200 fF on IIN, and steps IIN at 1 us over 0.1 us from 0 into the centre (k + 0.5) IREF of every code k = 1 to 7, from 8 IREF into the centre of every code k = 0 to 6, and into the centre of code 6 from 5.5 IREF and from 7.5 IREF, 16 steps in all. Each transient starts from the DC point of its first level. The number of comparators is one parameter of the control code, which builds the levels and the outputs read from it. The log holds, for each output, its level at both ends of the window, its edge count and its last crossing of VDD/2, and benches/flash3_step.tcl takes the worst time after the step until D2 D1 D0 hold the correct code to the end of the window (settle_max_us) and the same for T1 to T7 (t_settle_max_us). The window is 300 us and the time step 1 us, which kept every settling time within 0.9 us of runs at 0.1 us at tt, ss and ff; v1 took up to 248 us (ff, IREF = 7 nA). The correct code must stand for 20 us before the window ends. The script fails, with no figure, on a missing or garbled log, a window that ends before the code is stable, a wrong final code, a step that does not change the code, and T and D outputs that disagree (tests/flash3_step.test).
 
-The step rows are listed in the following table with the results of the same run. step is the specification's row, and step_iref_7n holds the same limit at IREF = 7 nA, which the frontend's bias may deliver (design review, DR16). The worst step is 0 to 7.5 IREF at every corner.
+The step rows are listed in the following table with the results of the same run. step is the specification's row, and step_iref_7n holds the same limit at IREF = 7 nA, which the frontend's bias may deliver (design review, DR16). Of the 16 steps of the bench, the worst is 0 to 7.5 IREF at every corner; steps between other code centres are not in the bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
