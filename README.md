@@ -8,7 +8,7 @@ README.md  Sikmir library, build and sign-off
 
 Sikmir is a Magic Tcl library of matched layout primitives for nanoampere current-mode circuits on SKY130 (sky130A). Every primitive is drawn from one unit device, with dummies at the row ends, symmetric gate and drain wiring and a tap ring of the right type, and every generator writes the SPICE subcircuit of what it drew from the same parameters. The library is proved on a clockless 3-bit current-mode flash ADC (flash3) and the subthreshold bias that feeds it, which a neuromorphic sensor group places on several chips.
 
-The library holds a sizing script and generators of unit devices, mirrors, dense mirrors, guard rings, cells of sized devices and assemblies, signed off in the prims configuration. flash3 is built whole from them: a reference array of 30 p units with a cascode on each output, an input stage that copies IIN seven times, seven clamped current comparators and a glitch-free encoder, signed off with its parts in the flash3 configuration at DC and in steps. It misses the ramp rows, because its outputs chatter at the thresholds on a slow ramp, and the area row. Its ramp bench and behavioural model, bias and frontend are not built yet, and signoff/pending lists every row, cell and fault of the specification that is still open.
+The library holds a sizing script and generators of unit devices, mirrors, dense mirrors, guard rings, cells of sized devices and assemblies, signed off in the prims configuration. flash3 is built whole from them: a reference array of 30 p units with a cascode on each output, an input stage that copies IIN seven times, seven clamped current comparators and a glitch-free encoder, signed off with its parts in the flash3 configuration at DC and in steps. It misses the area row, and it misses the ramp rows because its outputs chatter at the thresholds on a slow ramp. Its ramp bench and behavioural model, bias and frontend are not built yet, and signoff/pending lists every row, cell and fault of the specification that is still open.
 
 ## 1 Set-up
 
